@@ -1,0 +1,24 @@
+NGSPICE ?= ngspice
+PYTHON ?= python3
+
+COSIM := build/cosim/tune_cosim.so
+
+.PHONY: cosim logic clean
+
+cosim: $(COSIM)
+
+# vlnggen takes the library's name from a .v source only, so a .sv build
+# comes out as a bare .so and is renamed.
+$(COSIM): rtl/tune_cosim.sv rtl/tune.sv
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && $(NGSPICE) -b -- vlnggen --top-module tune_cosim \
+		$(CURDIR)/rtl/tune_cosim.sv $(CURDIR)/rtl/tune.sv > vlnggen.log 2>&1 \
+		&& test -f .so || { cat vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+logic:
+	$(PYTHON) benches/logic.py
+
+clean:
+	rm -rf build

@@ -1,0 +1,112 @@
+import os
+import re
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FAILURES = ("error", "fatal", "timestep too small", "simulation interrupted", "doanalyses", "aborted")
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+def root():
+    return Path(__file__).resolve().parents[1]
+
+
+def header():
+    """Corner header and cell netlist from the sign-off run, or a typical header for work by hand."""
+    if "SIGNOFF_HEADER" in os.environ:
+        return Path(os.environ["SIGNOFF_HEADER"]).read_text() + "\n.include " + os.environ["SIGNOFF_NETLIST"] + "\n"
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/models"
+    lines = [f".lib {models}/cornerMOS{kind}.lib mos_tt" for kind in ("lv", "hv")]
+    lines += [f".lib {models}/corner{kind}.lib {kind.lower()}_typ" for kind in ("RES", "CAP", "HBT")]
+    lines += [f".lib {models}/cornerDIO.lib dio_tt", ".temp 27", ".param vdd=3.3", ".param vddd=1.2"]
+    cells = sorted((root() / "cells").glob("*.spice"))
+    lines += [f".include {path}" for path in cells if path.name != "afe.spice"]
+    return "\n".join(lines) + "\n"
+
+
+def corner_value(name, default):
+    return float(os.environ.get("SIGNOFF_" + name.upper(), default))
+
+
+def work_folder(name):
+    base = Path(os.environ.get("SIGNOFF_DIR", root() / "build" / "work"))
+    folder = base / name
+    folder.mkdir(parents=True, exist_ok=True)
+    return folder
+
+
+def start_up(folder):
+    # the sign-off run points ngspice at its own start-up file; by hand, the kit's models are loaded here
+    if "SPICE_USERINIT_DIR" in os.environ or (folder / ".spiceinit").exists():
+        return
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {path}" for path in sorted(kit.glob("*.osdi"))]
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def run(deck, folder, name, timeout=1800):
+    """Run one deck in batch mode and return its log; any sign of failure raises."""
+    folder = Path(folder)
+    start_up(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck)
+    try:
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired as expired:
+        raise SimulationError(f"{name}: ngspice ran past {timeout} s") from expired
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines() if any(word in line.lower() for word in FAILURES)
+           and "warning" not in line.lower()]
+    if done.returncode != 0 or bad:
+        detail = "\n".join(bad[:8]) or log[-2000:]
+        raise SimulationError(f"{name}: ngspice exit {done.returncode}\n{detail}")
+    return log
+
+
+def figures(log, names):
+    """Read 'name = number' lines; every name asked for must be there exactly once and parse."""
+    found = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line)
+        if match and match.group(1) in names:
+            if match.group(1) in found:
+                raise SimulationError(f"figure {match.group(1)} printed twice")
+            try:
+                found[match.group(1)] = float(match.group(2))
+            except ValueError as error:
+                raise SimulationError(f"unparsed figure line: {line.strip()}") from error
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise SimulationError("missing figures: " + ", ".join(missing))
+    return found
+
+
+def read_table(path, columns):
+    """Read a wrdata file written with wr_singlescale and wr_vecnames."""
+    path = Path(path)
+    if not path.exists():
+        raise SimulationError(f"no data file {path.name}")
+    lines = path.read_text().splitlines()
+    if len(lines) < 4:
+        raise SimulationError(f"{path.name} holds no data")
+    names = lines[0].split()
+    try:
+        data = np.array([[float(value) for value in line.split()] for line in lines[1:]])
+    except ValueError as error:
+        raise SimulationError(f"{path.name}: unparsed line") from error
+    if data.ndim != 2 or data.shape[1] != len(names):
+        raise SimulationError(f"{path.name}: ragged table")
+    table = {}
+    for column in columns:
+        if column not in names:
+            raise SimulationError(f"{path.name} lacks column {column}")
+        table[column] = data[:, names.index(column)]
+    return table

@@ -1,0 +1,230 @@
+import math
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+
+from analysis import measure, ngspice  # noqa: E402
+
+ROOT = ngspice.root()
+STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+COSIM = ROOT / "build/cosim/tune_cosim.so"
+
+CLOCK_HZ = 40e6
+TONE_HZ = CLOCK_HZ / 8
+ECHO_HZ = 5.0e6
+ECHO_PEAK = 20e-6
+NOMINAL_CODE = 22
+R2_NOMINAL = 4.8e3
+RAMP = 1e-6
+RESET_RELEASE = 2e-6
+# the search ends 7.6 us after reset release; the echo starts later and settles for three periods
+ECHO_START = RESET_RELEASE + 8.2e-6
+SETTLE_PERIODS = 3
+THD_PERIODS = 8
+STOP = ECHO_START + (SETTLE_PERIODS + THD_PERIODS) / ECHO_HZ + 5e-9
+
+LOGIC_PORTS = ("clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done"
+               " vddd 0")
+CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
+
+
+def bench(logic):
+    return f"""
+.include {STANDARD_CELLS}
+.include {ROOT}/cells/afe.spice
+{logic}
+
+* supplies ramped from zero
+Vsupply supply_source 0 PWL(0 0 {RAMP} {{vdd}})
+Rsupply supply_source vdd 1
+Vlogic logic_source 0 PWL(0 0 {RAMP} {{vddd}})
+Rlogic logic_source vddd 1
+Vcommon common_source 0 PWL(0 0 {RAMP} 1.8)
+Rcommon common_source vcm 20
+
+* PTAT reference from a 10 MOhm source
+Bref 0 iref I=10u*(temper+273.15)/300.15
+Rref iref 0 10Meg
+
+* transducer and load
+Iecho vcm in DC 0 AC 1 SIN(0 {ECHO_PEAK} {ECHO_HZ} {ECHO_START})
+Ctransducer in vcm 1p
+Rtransducer in vcm 100k
+Cload bp 0 1p
+
+Xafe in bp lp hp vcm iref code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en decision
++ vdd vddd 0 afe
+Xlogic {LOGIC_PORTS} logic
+"""
+
+
+def static_logic(code):
+    # the logic's own inverter pairs and wire estimates, in its order, each pair fed from a fixed level
+    levels = {name: (code >> (5 - k)) & 1 for k, name in enumerate(CODE_BITS)}
+    levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=0, latch_en=0, done=1)
+    names = ("done", "latch_en", "inj_en", "pol", "ph2", "ph1", "ph0") + CODE_BITS
+    lines = [f".subckt logic {LOGIC_PORTS[:-2]} vss"]
+    for name in names:
+        source = "vddd" if levels[name] else "vss"
+        lines.append(f"x{name}_first {name}_middle {source} vddd vss sg13g2_inv_1")
+        lines.append(f"x{name}_second {name} {name}_middle vddd vss sg13g2_inv_1")
+    lines += [f"c{name}_wire {name} vss 5f" for name in names]
+    lines.append(".ends logic")
+    return "\n".join(lines)
+
+
+def transient_deck():
+    saved = " ".join(["v(bp)", "v(hp)", "v(vcm)", "v(done)", "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
+                      "i(vlogic)"] + [f"v({bit})" for bit in CODE_BITS])
+    return f"""frontend calibration and echo
+{ngspice.header()}
+.include {ROOT}/benches/lib/logic.spice
+.model tune_model d_cosim simulation="{COSIM}"
+{bench('')}
+Vclock clock_source 0 PULSE(0 {{vddd}} 12.5n 0.1n 0.1n 12.4n 25n)
+Rclock clock_source clk 50
+Vreset reset_source 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1e-9} {{vddd}})
+Rreset reset_source rst_n 50
+.options method=gear reltol=1e-4
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+save {saved}
+tran 0.1n {STOP} 0 0.5n
+wrdata transient.txt {saved}
+.endc
+.end
+"""
+
+
+def small_signal_deck(code):
+    return f"""frontend small signal at code {code}
+{ngspice.header()}
+{bench(static_logic(code))}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+ac dec 400 1e6 40e6
+let response_real = real(v(bp))
+let response_imag = imag(v(bp))
+wrdata ac.txt response_real response_imag
+noise v(bp) Iecho dec 40 1e6 40e6
+setplot noise1
+wrdata noise.txt inoise_spectrum
+.endc
+.end
+"""
+
+
+def crossings(t, x, level, rising=True):
+    above = x > level
+    edges = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
+    return np.array([t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k]) for k in edges])
+
+
+def kickback(t, bp, strobes):
+    """Largest step at bp across a strobe, from quadratic fits on either side."""
+    worst = 0.0
+    for edge in strobes:
+        before = (t > edge - 6e-9) & (t < edge - 0.2e-9)
+        after = (t > edge + 1.5e-9) & (t < edge + 8e-9)
+        if np.count_nonzero(before) < 4 or np.count_nonzero(after) < 4:
+            raise measure.MeasureError(f"too few points around the strobe at {edge:g} s")
+        early = np.polyfit(t[before] - edge, bp[before], 2)
+        late = np.polyfit(t[after] - edge, bp[after], 2)
+        worst = max(worst, abs(np.polyval(late, 0.5e-9) - np.polyval(early, 0.5e-9)))
+    return worst
+
+
+def transient(folder, vdd, vddd):
+    ngspice.run(transient_deck(), folder, "transient", timeout=1800)
+    table = ngspice.read_table(folder / "transient.txt", ["time", "v(bp)", "v(hp)", "v(vcm)", "v(done)",
+                                                          "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
+                                                          "i(vlogic)"] + [f"v({bit})" for bit in CODE_BITS])
+    t = table["time"]
+    done = crossings(t, table["v(done)"], vddd / 2)
+    if done.size == 0 or done[0] > ECHO_START:
+        raise measure.MeasureError("done did not rise before the echo started")
+    t_done = done[0]
+    results = {"done_us": (t_done - RESET_RELEASE) * 1e6}
+
+    at_echo = np.searchsorted(t, ECHO_START)
+    code = 0
+    for bit in CODE_BITS:
+        code = 2 * code + int(table[f"v({bit})"][at_echo] > vddd / 2)
+    results["code"] = code
+
+    idle = (t_done + 0.2e-6, ECHO_START - 0.02e-6)
+    if idle[1] - idle[0] < 0.1e-6:
+        raise measure.MeasureError("no settled window between done and the echo")
+    supply = -(table["i(vsupply)"] + table["i(vlogic)"])
+    results["idd_ma"] = measure.mean_over(t, supply, *idle) * 1e3
+    results["tail_v"] = measure.mean_over(t, table["v(xafe.tail)"], *idle)
+
+    start = ECHO_START + SETTLE_PERIODS / ECHO_HZ
+    stop = start + THD_PERIODS / ECHO_HZ
+    bp = table["v(bp)"]
+    results["thd_pct"] = measure.thd_percent(t, bp, ECHO_HZ, THD_PERIODS, start)
+    results["echo_mvpp"] = measure.peak_to_peak(t, bp, start, stop) * 1e3
+    hp = table["v(hp)"] - table["v(vcm)"]
+    results["ix_peak_ua"] = measure.peak_to_peak(t, hp, start, stop) / 2 / R2_NOMINAL * 1e6
+
+    strobes = crossings(t, table["v(xafe.phase_b)"], vdd / 2)
+    strobes = strobes[(strobes > RESET_RELEASE + 0.4e-6) & (strobes < t_done)]
+    if strobes.size < 20:
+        raise measure.MeasureError(f"only {strobes.size} strobes seen during calibration")
+    results["kickback_mv"] = kickback(t, bp, strobes) * 1e3
+    return results
+
+
+def small_signal(folder, code, name):
+    ngspice.run(small_signal_deck(code), folder, name, timeout=900)
+    ac = ngspice.read_table(folder / "ac.txt", ["frequency", "response_real", "response_imag"])
+    freq = ac["frequency"]
+    response = ac["response_real"] + 1j * ac["response_imag"]
+    centre = measure.zero_phase_frequency(freq, response)
+    peak, low, high = measure.passband(freq, response)
+    noise = ngspice.read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
+    density = math.exp(np.interp(math.log(ECHO_HZ), np.log(noise["frequency"]),
+                                 np.log(noise["inoise_spectrum"])))
+    for path in ("ac.txt", "noise.txt"):
+        (folder / path).rename(folder / f"{name}_{path}")
+    return {"centre_mhz": centre / 1e6, "peak_mhz": peak / 1e6, "q": measure.quality_factor(centre, low, high),
+            "low_mhz": low / 1e6, "high_mhz": high / 1e6, "noise_pa": density * 1e12}
+
+
+def main():
+    began = time.monotonic()
+    folder = ngspice.work_folder("frontend")
+    vdd = ngspice.corner_value("vdd", 3.3)
+    vddd = ngspice.corner_value("vddd", 1.2)
+    if not COSIM.exists():
+        raise ngspice.SimulationError(f"{COSIM} is missing: run make cosim first")
+    results = transient(folder, vdd, vddd)
+    calibrated = small_signal(folder, results["code"], "calibrated")
+    nominal = small_signal(folder, NOMINAL_CODE, "nominal")
+    results.update(calibrated)
+    results["precal_mhz"] = nominal["centre_mhz"]
+    results["precal_error_pct"] = (nominal["centre_mhz"] / 5.0 - 1) * 100
+    results["centre_error_pct"] = (calibrated["centre_mhz"] / 5.0 - 1) * 100
+    results["geometric_mhz"] = math.sqrt(calibrated["low_mhz"] * calibrated["high_mhz"])
+    results["runtime_s"] = time.monotonic() - began
+    for name, value in results.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (ngspice.SimulationError, measure.MeasureError, OSError) as error:
+        print(f"frontend failed: {error}", file=sys.stderr)
+        sys.exit(1)
