@@ -1,0 +1,123 @@
+trim of the filter centre over the dac codes
+.include ../cells/dvcc.spice
+.include ../cells/ota.spice
+.include ../cells/core.spice
+.include ../cells/dac.spice
+.include ../cells/bias.spice
+
+* supplies
+Vsupply supply 0 {vdd}
+Rsupply supply vdd 1
+Vcommon common 0 1.8
+Rcommon common vcm 20
+
+* reference current, proportional to absolute temperature
+Breference 0 reference I=10u*(temper+273.15)/300.15
+Rreference reference 0 10meg
+
+Xbias reference nbias idac iinj ilat vdd 0 bias
+Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
+Xcore in lp bp hp vcm nbias tail vdd 0 core
+
+* injector and latch reference diodes
+Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+Xlatch_diode ilat ilat 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+
+* transducer and load
+Iecho vcm in dc 0 ac 1
+Ctransducer in vcm 1p
+Rtransducer in vcm 100k
+Cload bp 0 1p
+
+* code bits
+Vdrive5 drive5 0 0
+Rdrive5 drive5 bit5 1k
+Vdrive4 drive4 0 0
+Rdrive4 drive4 bit4 1k
+Vdrive3 drive3 0 0
+Rdrive3 drive3 bit3 1k
+Vdrive2 drive2 0 0
+Rdrive2 drive2 bit2 1k
+Vdrive1 drive1 0 0
+Rdrive1 drive1 bit1 1k
+Vdrive0 drive0 0 0
+Rdrive0 drive0 bit0 1k
+
+.control
+set num_threads=1
+save bp supply
+op
+set high = "$&v(supply)"
+setplot const
+let centre = vector(64)
+let code = 0
+while code < 64
+  let rest = code
+  let weight = 32
+  let bit = 5
+  while bit >= 0
+    let level = $high * floor(rest / weight)
+    let rest = rest - weight * floor(rest / weight)
+    let weight = weight / 2
+    alter vdrive$&bit dc = $&level
+    let bit = bit - 1
+  end
+  ac lin 501 2meg 12meg
+  let phase = 180 / pi * cph(v(bp))
+  let crossing = 0
+  meas ac crossing when phase=0 fall=1
+  set found = "$&crossing"
+  setplot const
+  if $found le 0
+    echo "zero phase not found at code $&code"
+    quit 1
+  end
+  let centre[code] = $found
+  let code = code + 1
+end
+
+* bandwidth at the nominal code
+alter vdrive5 dc = 0
+alter vdrive4 dc = $high
+alter vdrive3 dc = 0
+alter vdrive2 dc = $high
+alter vdrive1 dc = $high
+alter vdrive0 dc = 0
+ac dec 400 0.5meg 50meg
+let gain = mag(v(bp))
+let edge = vecmax(gain) / sqrt(2)
+let lower = 0
+let upper = 0
+meas ac lower when gain=edge rise=1
+meas ac upper when gain=edge fall=1
+set lower = "$&lower"
+set upper = "$&upper"
+setplot const
+if $lower le 0 or $upper le $lower
+  echo "bandwidth not found at code 22"
+  quit 1
+end
+
+* step and range
+let step = 0
+let code = 0
+while code < 63
+  let change = abs(centre[code + 1] - centre[code])
+  if change > step
+    let step = change
+  end
+  let code = code + 1
+end
+let step_pct = 100 * step / 5e6
+let low_mhz = centre[0] / 1e6
+let high_mhz = centre[63] / 1e6
+let f22_mhz = centre[22] / 1e6
+let q22 = centre[22] / ($upper - $lower)
+echo "step_pct = $&step_pct"
+echo "low_mhz = $&low_mhz"
+echo "high_mhz = $&high_mhz"
+echo "f22_mhz = $&f22_mhz"
+echo "q22 = $&q22"
+quit 0
+.endc
+.end

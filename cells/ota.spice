@@ -1,0 +1,33 @@
+.subckt ota in ref op on tail vdd vss
+* input pair
+Xinput drain_in in tail vss sg13_hv_nmos w=9u l=1.8u ng=1 ad=2.61p as=2.61p pd=18.58u ps=18.58u ; 208 uS in the filter at an 85 uA tail, centre 5.0 MHz at code 22, typical
+Xreference drain_ref ref tail vss sg13_hv_nmos w=9u l=1.8u ng=1 ad=2.61p as=2.61p pd=18.58u ps=18.58u
+* pmos loads
+XRload_in vdd load_in vss rppd w=1u l=12.6u b=0 ; 3.3 kOhm, 0.14 V at 42.5 uA and room for twice that
+Xload_in drain_in drain_in load_in vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u ; small gates keep each mirror pole above 500 MHz
+XRload_ref vdd load_ref vss rppd w=1u l=12.6u b=0
+Xload_ref drain_ref drain_ref load_ref vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* pmos copies
+XRsource_op vdd source_op vss rppd w=1u l=12.6u b=0
+Xsource_op op drain_in source_op vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XRsource_on vdd source_on vss rppd w=1u l=12.6u b=0
+Xsource_on on drain_ref source_on vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XRcopy_in vdd copy_in vss rppd w=1u l=12.6u b=0
+Xcopy_in diode_in drain_in copy_in vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+XRcopy_ref vdd copy_ref vss rppd w=1u l=12.6u b=0
+Xcopy_ref diode_ref drain_ref copy_ref vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* nmos sinks
+Xdiode_in diode_in diode_in foot_in vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; about 0.3 V overdrive
+XRfoot_in foot_in vss vss rppd w=1u l=18u b=0 ; 4.7 kOhm, 0.2 V at 42.5 uA and room for twice that
+Xsink_on on diode_in sink_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XRsink_on sink_on vss vss rppd w=1u l=18u b=0
+Xdiode_ref diode_ref diode_ref foot_ref vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XRfoot_ref foot_ref vss vss rppd w=1u l=18u b=0
+Xsink_op op diode_ref sink_op vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XRsink_op sink_op vss vss rppd w=1u l=18u b=0
+* wire estimates
+Cwire_in in vss 10f
+Cwire_op op vss 10f
+Cwire_on on vss 10f
+Cwire_tail tail vss 10f
+.ends
