@@ -3,7 +3,13 @@ PYTHON ?= python3
 
 COSIM := build/cosim/tune_cosim.so
 
-.PHONY: cosim logic clean
+.PHONY: build test cosim logic frontend signoff clean
+
+build: cosim
+
+test: cosim
+	$(PYTHON) -m pytest -q tests
+	$(PYTHON) benches/logic.py
 
 cosim: $(COSIM)
 
@@ -19,6 +25,13 @@ $(COSIM): rtl/tune_cosim.sv rtl/tune.sv
 
 logic:
 	$(PYTHON) benches/logic.py
+
+# the main job: calibration and echo at the typical corner
+frontend: cosim
+	signoff sim signoff/frontend.toml frontend --corner typical --samples 0
+
+signoff: cosim
+	signoff run signoff/frontend.toml
 
 clean:
 	rm -rf build

@@ -23,6 +23,16 @@ def _crossing(x0, x1, y0, y1, level):
     return x0 + (level - y0) * (x1 - x0) / (y1 - y0)
 
 
+def crossings(t, x, level, rising=True):
+    """Times at which x passes level in one direction, interpolated between samples."""
+    t, x = _arrays(t, x)
+    x = x.astype(float)
+    above = x > level
+    index = np.nonzero(above[1:] != above[:-1])[0]
+    index = index[above[index + 1] == rising]
+    return np.array([_crossing(t[k], t[k + 1], x[k], x[k + 1], level) for k in index])
+
+
 def zero_phase_frequency(freq, response):
     # the bandpass phase falls through zero from +90 to -90 degrees
     freq, response = _arrays(freq, response)

@@ -22,10 +22,10 @@ NOMINAL_CODE = 22
 R2_NOMINAL = 4.8e3
 RAMP = 1e-6
 RESET_RELEASE = 2e-6
-# the search ends 7.6 us after reset release; the echo starts later and settles for three periods
-ECHO_START = RESET_RELEASE + 8.2e-6
+# a search of all six bits ends 7.72 us after reset release; the echo starts after an idle window
+ECHO_START = RESET_RELEASE + 8.1e-6
 SETTLE_PERIODS = 3
-THD_PERIODS = 8
+THD_PERIODS = 6
 STOP = ECHO_START + (SETTLE_PERIODS + THD_PERIODS) / ECHO_HZ + 5e-9
 
 LOGIC_PORTS = ("clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done"
@@ -33,18 +33,23 @@ LOGIC_PORTS = ("clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 p
 CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
 
 
-def bench(logic):
+def supply(level, ramp):
+    # a ramp's value at time zero is what .ac and .noise take as the operating point, so they get plain levels
+    return f"PWL(0 0 {RAMP} {level})" if ramp else f"DC {level}"
+
+
+def bench(logic, ramp):
     return f"""
 .include {STANDARD_CELLS}
 .include {ROOT}/cells/afe.spice
 {logic}
 
-* supplies ramped from zero
-Vsupply supply_source 0 PWL(0 0 {RAMP} {{vdd}})
+* supplies
+Vsupply supply_source 0 {supply('{vdd}', ramp)}
 Rsupply supply_source vdd 1
-Vlogic logic_source 0 PWL(0 0 {RAMP} {{vddd}})
+Vlogic logic_source 0 {supply('{vddd}', ramp)}
 Rlogic logic_source vddd 1
-Vcommon common_source 0 PWL(0 0 {RAMP} 1.8)
+Vcommon common_source 0 {supply(1.8, ramp)}
 Rcommon common_source vcm 20
 
 * PTAT reference from a 10 MOhm source
@@ -85,19 +90,20 @@ def transient_deck():
 {ngspice.header()}
 .include {ROOT}/benches/lib/logic.spice
 .model tune_model d_cosim simulation="{COSIM}"
-{bench('')}
+{bench('', ramp=True)}
 Vclock clock_source 0 PULSE(0 {{vddd}} 12.5n 0.1n 0.1n 12.4n 25n)
 Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1e-9} {{vddd}})
 Rreset reset_source rst_n 50
-.options method=gear reltol=1e-4
+* reltol 1e-4 gave the same code and figures within 1 % of these, in almost twice the time
+.options method=gear reltol=1e-3 klu
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
 save {saved}
-tran 0.1n {STOP} 0 0.5n
+tran 0.1n {STOP} 0 1n
 wrdata transient.txt {saved}
 .endc
 .end
@@ -107,7 +113,7 @@ wrdata transient.txt {saved}
 def small_signal_deck(code):
     return f"""frontend small signal at code {code}
 {ngspice.header()}
-{bench(static_logic(code))}
+{bench(static_logic(code), ramp=False)}
 .control
 set num_threads=1
 set wr_singlescale
@@ -123,12 +129,6 @@ wrdata noise.txt inoise_spectrum
 .endc
 .end
 """
-
-
-def crossings(t, x, level, rising=True):
-    above = x > level
-    edges = np.nonzero(~above[:-1] & above[1:])[0] if rising else np.nonzero(above[:-1] & ~above[1:])[0]
-    return np.array([t[k] + (level - x[k]) * (t[k + 1] - t[k]) / (x[k + 1] - x[k]) for k in edges])
 
 
 def kickback(t, bp, strobes):
@@ -151,7 +151,7 @@ def transient(folder, vdd, vddd):
                                                           "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
                                                           "i(vlogic)"] + [f"v({bit})" for bit in CODE_BITS])
     t = table["time"]
-    done = crossings(t, table["v(done)"], vddd / 2)
+    done = measure.crossings(t, table["v(done)"], vddd / 2)
     if done.size == 0 or done[0] > ECHO_START:
         raise measure.MeasureError("done did not rise before the echo started")
     t_done = done[0]
@@ -178,7 +178,7 @@ def transient(folder, vdd, vddd):
     hp = table["v(hp)"] - table["v(vcm)"]
     results["ix_peak_ua"] = measure.peak_to_peak(t, hp, start, stop) / 2 / R2_NOMINAL * 1e6
 
-    strobes = crossings(t, table["v(xafe.phase_b)"], vdd / 2)
+    strobes = measure.crossings(t, table["v(xafe.phase_b)"], vdd / 2)
     strobes = strobes[(strobes > RESET_RELEASE + 0.4e-6) & (strobes < t_done)]
     if strobes.size < 20:
         raise measure.MeasureError(f"only {strobes.size} strobes seen during calibration")

@@ -13,18 +13,29 @@ Xsource_op op drain_in source_op vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2
 XRsource_on vdd source_on vss rppd w=1u l=12.6u b=0
 Xsource_on on drain_ref source_on vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XRcopy_in vdd copy_in vss rppd w=1u l=12.6u b=0
-Xcopy_in diode_in drain_in copy_in vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+Xcopy_in level_in drain_in copy_in vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XRcopy_ref vdd copy_ref vss rppd w=1u l=12.6u b=0
-Xcopy_ref diode_ref drain_ref copy_ref vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
-* nmos sinks
-Xdiode_in diode_in diode_in foot_in vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; about 0.3 V overdrive
+Xcopy_ref level_ref drain_ref copy_ref vdd sg13_hv_pmos w=10u l=0.4u ng=1 ad=2.9p as=2.9p pd=20.58u ps=20.58u
+* level shift
+* The copies into the nmos mirrors would otherwise see about 0.7 V more drain voltage than those into op and
+* on, which left a 2.6 uA error at op and 13 mV of systematic offset at bp. A pmos follower from the cascode
+* source puts their drains near vcm, like op and on. Each sits in its own well.
+Xlevel_in diode_in middle_in level_in level_in sg13_hv_pmos w=5u l=0.4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u ; 5 um leaves level_in within 0.1 V of vcm at code 22
+Xlevel_ref diode_ref middle_ref level_ref level_ref sg13_hv_pmos w=5u l=0.4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
+* nmos sinks, wide-swing cascoded
+Xdiode_in middle_in diode_in foot_in vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; about 0.3 V overdrive
 XRfoot_in foot_in vss vss rppd w=1u l=18u b=0 ; 4.7 kOhm, 0.2 V at 42.5 uA and room for twice that
-Xsink_on on diode_in sink_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xsink_on middle_on diode_in sink_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XRsink_on sink_on vss vss rppd w=1u l=18u b=0
-Xdiode_ref diode_ref diode_ref foot_ref vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xdiode_ref middle_ref diode_ref foot_ref vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XRfoot_ref foot_ref vss vss rppd w=1u l=18u b=0
-Xsink_op op diode_ref sink_op vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xsink_op middle_op diode_ref sink_op vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XRsink_op sink_op vss vss rppd w=1u l=18u b=0
+* cascodes on ref, which the core holds at vcm, so every sink drain sits one gate voltage below vcm
+Xcascode_in diode_in ref middle_in vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xcascode_on on ref middle_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xcascode_ref diode_ref ref middle_ref vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xcascode_op op ref middle_op vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * wire estimates
 Cwire_in in vss 10f
 Cwire_op op vss 10f

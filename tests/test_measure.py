@@ -124,3 +124,30 @@ def test_bisect_rejects_unbracketed_or_swapped_bounds():
         measure.bisect(lambda time: time >= 0.3e-9, 1e-9, -1e-9, 1e-12)
     with pytest.raises(MeasureError):
         measure.bisect(lambda time: time < 0.3e-9, -1e-9, 1e-9, 1e-12)
+
+
+def test_crossings_of_known_square_wave():
+    t = np.linspace(0, 1e-6, 10001)
+    x = np.where((t % 200e-9) < 100e-9, 3.3, 0.0)
+    x = np.convolve(x, np.ones(11) / 11, mode="same")
+    rising = measure.crossings(t, x, 1.65, rising=True)
+    falling = measure.crossings(t, x, 1.65, rising=False)
+    assert rising == pytest.approx([200e-9, 400e-9, 600e-9, 800e-9], abs=1e-10)
+    assert falling == pytest.approx([100e-9, 300e-9, 500e-9, 700e-9, 900e-9], abs=1e-10)
+
+
+def test_crossings_interpolate_between_samples():
+    t = np.array([0.0, 1.0, 2.0, 3.0])
+    x = np.array([0.0, 1.0, 3.0, 0.0])
+    assert measure.crossings(t, x, 2.0) == pytest.approx([1.5])
+    assert measure.crossings(t, x, 2.0, rising=False) == pytest.approx([2 + 1 / 3])
+
+
+def test_crossings_reject_garbled_input():
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(MeasureError):
+        measure.crossings(t, np.ones(10), 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings(t[::-1], t, 0.5)
+    with pytest.raises(MeasureError):
+        measure.crossings(t, np.where(t > 0.5, np.nan, 0.0), 0.5)
