@@ -180,7 +180,8 @@ def transient(folder, vdd, vddd):
 
     strobes = measure.crossings(t, table["v(xafe.phase_b)"], vdd / 2)
     strobes = strobes[(strobes > RESET_RELEASE + 0.4e-6) & (strobes < t_done)]
-    if strobes.size < 20:
+    # a balance ends the search early, so only one bit's six decisions are certain
+    if strobes.size < 6:
         raise measure.MeasureError(f"only {strobes.size} strobes seen during calibration")
     results["kickback_mv"] = kickback(t, bp, strobes) * 1e3
     return results
