@@ -21,13 +21,14 @@ Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
 Xcore in lp bp hp vcm nbias tail vdd 0 core
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
-* latch idle, preamplifier biased
-* The probe carries no current, so it shifts the preamplifier input without moving bp. Where the
-* preamplifier outputs balance, it equals the DC offset of bp plus that of the preamplifier pair.
-Vprobe bp probe 0
+* latch strobed at the tone rate
+* The probe carries no current, so it moves the latch input without moving bp. It ramps by 0.5 mV a
+* strobe, and the decision flips where it cancels the offset of bp and of the whole latch.
+Vprobe bp probe PWL(0 -20m 16.1u 20m)
 Xlatch probe vcm strobe enable ilat decided vdd 0 latch
-Rstrobe strobe 0 1k
-Renable enable 0 1k
+Vstrobe strobe_source 0 PULSE(0 {vdd} 100n 0.5n 0.5n 99.5n 200n)
+Rstrobe strobe_source strobe 50
+Venable enable 0 {vdd}
 
 * transducer and load
 Ctransducer in vcm 1p
@@ -43,22 +44,24 @@ Rdrive2 drive bit2 1k
 Rdrive1 drive bit1 1k
 Rdrive0 drive bit0 1k
 
+* the first strobe after power-up needs the tighter tolerance to settle the set-reset latch
+.options method=gear reltol=1e-4
 .control
 set num_threads=1
-save bp vcm xlatch.outp xlatch.outn
+save bp vcm decided probe
 op
 let bp_offset_mv = 1000 * (v(bp) - v(vcm))
 echo "bp_offset_mv = $&bp_offset_mv"
-dc Vprobe -20m 20m 0.05m
-let balance = v(xlatch.outp) - v(xlatch.outn)
-let offset_v = 0
-meas dc offset_v when balance=0
-set offset_v = "$&offset_v"
-if $offset_v eq 0
-  echo "preamplifier balance not found within 20 mV"
+tran 1n 16.1u
+let flip = 0
+meas tran flip when v(decided)=1.5 cross=1 td=250n
+set flip = "$&flip"
+if $flip le 0
+  echo "the decision did not flip within 20 mV"
   quit 1
 end
-let offset_mv = 1000 * $offset_v
+* the flip follows the strobe at which the ramp crossed the offset, half a step back on average
+let offset_mv = 1000 * (-20m + 40m * $flip / 16.1u) - 0.25
 echo "offset_mv = $&offset_mv"
 quit 0
 .endc

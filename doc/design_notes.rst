@@ -24,6 +24,15 @@ Range short at slow_hot
 Systematic offset of the ota
    The first run of the whole front end ended its search after the first trial with a two-two tie. bp sat 10.8 mV above vcm at code 32, because the node's only DC path is the ota's O+ output and its mirrors had a 2.6 uA systematic error. The nmos sink diodes sat 0.6 V below op and on, and the pmos copies into them 0.7 V below the copies into op and on. A fixed offset of that size is a 7 % dead zone, which a first trial at +5 % falls inside. The nmos mirrors are now wide-swing cascoded with their gates on vcm, and a pmos follower from each cascode source puts the drains of the pmos copies near vcm. The systematic offset is under 0.3 mV at code 22 and under 1.2 mV over a tail of 45 to 170 uA, in an operating-point sweep of the ota alone.
 
+Random offset of the ota
+   The offset bench (bp and the latch preamplifier at code 63, eight mismatch samples) gave a sigma of 8.2 mV at typical in the first cut, and a systematic -11.6 mV at slow_hot. A tie ends the search, so an offset of that size is a dead zone of several percent of centre. The mirrors of the O+ path, their 1 um wide degeneration resistors and the input pair each carried a few millivolts, and at slow_hot the 10u/0.4u pmos copies fell into triode at the top code. Three sizings were tried. Pair 36u/7.2u, pmos 80u/1.6u and nmos 32u/1.8u reached 1.8 mV but raised Q at code 22 to 1.98 (trim, typical), because the mirror poles came down. Pair 36u/7.2u, pmos 40u/0.8u and nmos 16u/0.9u gave 2.5 mV with Q at 1.25. Pair 24u/4.8u with the same mirrors and 4 um wide resistors gave 2.8 mV at typical and 2.0 mV at slow_hot, with the systematic part under 0.9 mV, and was kept. The offset row (2 mV in every sample at the slow corners) is still open.
+
+Range short at slow_hot after the mirror change
+   With the cascoded mirrors of the first cut, code 63 reached only 4.45 MHz at slow_hot (trim), and the frontend bench calibrated to 4.36 MHz with 4 % THD. The pmos copies into the nmos mirrors were in triode at 98 uA, which cut the share of the reference side in the output current and with it the ota's gm. The wider pmos devices of the offset fix keep them saturated, and code 63 now reaches 5.17 MHz at slow_hot.
+
+Excess phase of the larger mirrors
+   The larger ota mirrors lag the lp integrator and raised Q at code 22 from 1.05 to 1.25 at typical. A 600 Ohm rppd in series with C1 puts a zero near 44 MHz that takes the lag back, and Q at code 22 is 0.95 to 1.08 over slow_hot, typical and fast_cold (trim).
+
 Tone injector
 -------------
 
@@ -33,5 +42,11 @@ Charge injection of the steering switches
 Benches
 -------
 
+Early end of the search rejected
+   The frontend bench required 20 strobes during calibration as a sign that the search ran. With the resized ota the search met a balance at code 24 after three bits and ended at 4.1 us, as the architecture intends, and the bench failed. It now requires the six strobes of one bit.
+
 Operating point of the small-signal decks
    The .ac and .noise decks of the frontend bench first used the same ramped supplies as the transient, and a ramp's value at time zero is what the operating point takes. Every device was off, and the bandpass response was a rising curve with its peak at the top of the sweep, which the measurement rejected. The small-signal decks now use plain levels for the supplies and vcm.
+
+Run time and convergence of the frontend transient
+   At reltol 1e-4 the transient took about 550 s, against the 5 minutes allowed. At reltol 1e-3 it gave the same code and figures within 1 % in about 340 s with other runs sharing the machine, and in 244 s in a run of its own at typical. With the KLU solver the ramp of typical mismatch sample 2 stopped at 0.63 us with too small a time step. The default sparse solver ran the same sample through in 135 s, and is kept.

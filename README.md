@@ -58,8 +58,8 @@ far are in `signoff/pending`, and the findings of the design review are in `doc/
 | cell | file | contents |
 |---|---|---|
 | dvcc | cells/dvcc.spice | two NMOS pairs with a PMOS cascode mirror, class A X and Z outputs for 35 uA peak |
-| ota | cells/ota.spice | NMOS pair with degenerated PMOS loads, cascoded NMOS mirrors, O+ and O- outputs |
-| core | cells/core.spice | dvcc, ota, R1 = R2 = 4.8 kOhm (rppd), C1 = C2 = 6.0 pF (cap_cmim), all to vcm |
+| ota | cells/ota.spice | NMOS pair with degenerated PMOS loads, cascoded NMOS mirrors, sized for offset, O+ and O- outputs |
+| core | cells/core.spice | dvcc, ota, R1 = R2 = 4.8 kOhm (rppd), C1 = C2 = 6.0 pF (cap_cmim), all to vcm, 600 Ohm in series with C1 |
 | dac | cells/dac.spice | 6-bit binary NMOS sink, I0 = 42.7 uA, 0.045 I0 a step, widths set the weights |
 | bias | cells/bias.spice | reference diode and PMOS cascode mirrors for the dac, injector and latch |
 | injector | cells/injector.spice | three steering cells, 1 : sqrt 2 : 1, with polarity swap and enable |
@@ -94,6 +94,7 @@ Run the tests, which is what `.ci/run` calls:
 | frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa, tail_v, ix_peak_ua, kickback_mv, runtime_s |
 | trim | deck, `benches/trim.sp` | step_pct, low_mhz, high_mhz |
 | dvcc | deck, `benches/dvcc.sp` | phase_margin_deg |
+| offset | deck, `benches/offset.sp` | offset_mv, bp_offset_mv |
 | timing | command, `benches/timing.py` | delay_ns, with the injector delay, the latch aperture and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
 
