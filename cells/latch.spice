@@ -1,7 +1,7 @@
 .subckt latch inp inn phb en iref q vdd vss
 * preamplifier bias, on in every mode
 XMD iref iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMT tail iref vss vss sg13_hv_nmos w=6u l=2u ng=1 ad=1.74p as=1.74p pd=12.58u ps=12.58u ; one and a half times the diode, 15 uA
+XMT tail iref vss vss sg13_hv_nmos w=12u l=2u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; three times the diode, 30 uA
 
 * input pair, 150 um2 each for offset
 * the long channel delays the drain current by about 1 ns, which the strobe delay below takes back
@@ -12,9 +12,9 @@ XM2 c2 inn tail vss sg13_hv_nmos w=100u l=1.5u ng=10 ad=29p as=29p pd=200.58u ps
 XMC1 outn vdd c1 vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XMC2 outp vdd c2 vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
-* loads, about 21 kOhm for a gain near 3.5
-XRL1 vdd outn vss rppd w=0.5u l=40u b=0
-XRL2 vdd outp vss rppd w=0.5u l=40u b=0
+* loads, 30 kOhm, 0.45 V at 15 uA, so the strongarm offset is divided by a larger gain
+XRL1 vdd outn vss rppd w=0.5u l=57.6u b=0
+XRL2 vdd outp vss rppd w=0.5u l=57.6u b=0
 
 * strobe, phase b gated with en and delayed so that the latch instant at inp falls after the edge
 XMG1 gate phb mid vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
@@ -30,8 +30,8 @@ XMD6 clk delay2 vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.16p as=1.16p pd=8.58u
 
 * strongarm
 XMS0 st clk vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMS1 xa outp st vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMS2 xb outn st vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+XMS1 xa outp st vss sg13_hv_nmos w=8u l=0.9u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; 7.2 um2 for offset
+XMS2 xb outn st vss sg13_hv_nmos w=8u l=0.9u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u
 XMS3 lata latb xa vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMS4 latb lata xb vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMS5 lata latb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u

@@ -19,7 +19,7 @@ Gain peak above the centre
    With the 1 pF transducer and the strays at node A, the gain peak sits near 5.46 MHz at code 22 while the zero-phase frequency is 5.01 MHz (trim deck, typical). A 1.3 pF capacitor across R2 would cancel the node A pole and align the two, but X is a common-source output, and the added pole at about 25 MHz took the phase margin of the X follower loop from 58 to 15.5 degrees and Q to 0.945. Compensation of 400 to 530 fF brought the margin back only to 29 to 40 degrees, so the capacitor was taken out. The peak is printed by the frontend bench and its row is still open.
 
 Range short at slow_hot
-   At slow_hot code 63 reaches only 4.902 MHz (trim deck). The ota's gm follows the tail current as I to the power 0.51 to 0.54 in these devices, not the 0.61 of the plan, and at code 63 the tail node falls to 0.392 V, below the 0.43 V of the headroom budget, so the pair leaves saturation. The dac_range_high row is open at that corner.
+   At slow_hot code 63 reaches only 4.902 MHz (trim deck). The ota's gm follows the tail current as I to the power 0.51 to 0.54 in these devices, not the 0.61 of the plan, and at code 63 the tail node falls to 0.392 V, below the 0.43 V of the headroom budget, so the pair leaves saturation. With the ota of the offset fix below, the 4.8 um pair and the 0.8 um pmos loads keep the devices saturated, and code 63 reaches 5.17 MHz at slow_hot (trim, whole sign-off run). The frontend bench calibrates there to code 60 with the tail at 0.41 V. The row is met at every corner.
 
 Systematic offset of the ota
    The first run of the whole front end ended its search after the first trial with a two-two tie. bp sat 10.8 mV above vcm at code 32, because the node's only DC path is the ota's O+ output and its mirrors had a 2.6 uA systematic error. The nmos sink diodes sat 0.6 V below op and on, and the pmos copies into them 0.7 V below the copies into op and on. A fixed offset of that size is a 7 % dead zone, which a first trial at +5 % falls inside. The nmos mirrors are now wide-swing cascoded with their gates on vcm, and a pmos follower from each cascode source puts the drains of the pmos copies near vcm. The systematic offset is under 0.3 mV at code 22 and under 1.2 mV over a tail of 45 to 170 uA, in an operating-point sweep of the ota alone.
@@ -28,10 +28,16 @@ Random offset of the ota
    The offset bench (bp and the latch preamplifier at code 63, eight mismatch samples) gave a sigma of 8.2 mV at typical in the first cut, and a systematic -11.6 mV at slow_hot. A tie ends the search, so an offset of that size is a dead zone of several percent of centre. The mirrors of the O+ path, their 1 um wide degeneration resistors and the input pair each carried a few millivolts, and at slow_hot the 10u/0.4u pmos copies fell into triode at the top code. Three sizings were tried. Pair 36u/7.2u, pmos 80u/1.6u and nmos 32u/1.8u reached 1.8 mV but raised Q at code 22 to 1.98 (trim, typical), because the mirror poles came down. Pair 36u/7.2u, pmos 40u/0.8u and nmos 16u/0.9u gave 2.5 mV with Q at 1.25. Pair 24u/4.8u with the same mirrors and 4 um wide resistors gave 2.8 mV at typical and 2.0 mV at slow_hot, with the systematic part under 0.9 mV, and was kept. The offset row (2 mV in every sample at the slow corners) is still open.
 
 Range short at slow_hot after the mirror change
-   With the cascoded mirrors of the first cut, code 63 reached only 4.45 MHz at slow_hot (trim), and the frontend bench calibrated to 4.36 MHz with 4 % THD. The pmos copies into the nmos mirrors were in triode at 98 uA, which cut the share of the reference side in the output current and with it the ota's gm. The wider pmos devices of the offset fix keep them saturated, and code 63 now reaches 5.17 MHz at slow_hot.
+   With the cascoded mirrors of the first cut, code 63 reached only 4.45 MHz at slow_hot (trim), and the frontend bench calibrated to 4.36 MHz with 4 % THD. The pmos copies into the nmos mirrors were in triode at 98 uA, which cut the share of the reference side in the output current and with it the ota's gm. The wider pmos devices of the offset fix keep them saturated, and code 63 now reaches 5.17 MHz at slow_hot (trim, whole sign-off run).
 
 Excess phase of the larger mirrors
    The larger ota mirrors lag the lp integrator and raised Q at code 22 from 1.05 to 1.25 at typical. A 600 Ohm rppd in series with C1 puts a zero near 44 MHz that takes the lag back, and Q at code 22 is 0.95 to 1.08 over slow_hot, typical and fast_cold (trim).
+
+Latch
+-----
+
+Offset of the StrongARM through a low preamplifier gain
+   With the ota resized, the offset bench was extended from the DC level of bp to the whole latch, with a slow ramp in series with its input and the decision read at each strobe. At typical and code 63 the eight mismatch samples gave a sigma of 6.2 mV and a worst sample of 15.3 mV, against 2.8 mV for bp alone. The preamplifier had a gain of about 3.5, and the 4u/0.45u StrongARM inputs carried a sigma of several millivolts that it divided only by that much. The preamplifier tail was raised from 15 to 30 uA with loads of 30 kOhm, and the StrongARM inputs were widened to 8u/0.9u. The sigma came down to 3.0 mV (offset bench, typical, eight samples), and the latch instant moved by less than 0.1 ns (timing, typical, delay_ns 0.378). The kickback at the latch input rose from 0.06 to 0.92 mV with the larger StrongARM devices.
 
 Tone injector
 -------------
