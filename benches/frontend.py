@@ -96,9 +96,9 @@ Rclock clock_source clk 50
 Vreset reset_source 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1e-9} {{vddd}})
 Rreset reset_source rst_n 50
 * reltol 1e-4 gave the same code and figures within 1 % of these, in almost twice the time
-* KLU stopped one mismatch sample at 0.63 us of the supply ramp with too small a time step, so the
-* default sparse solver is kept.
-.options method=gear reltol=1e-3
+* Two mismatch samples stopped near 0.64 us of the supply ramp with too small a time step, one with KLU
+* and one with the sparse solver. A 1 TOhm shunt on every node carries them through.
+.options method=gear reltol=1e-3 rshunt=1e12
 .control
 set num_threads=1
 set wr_singlescale
