@@ -28,7 +28,7 @@ SETTLE_PERIODS = 3
 THD_PERIODS = 6
 STOP = ECHO_START + (SETTLE_PERIODS + THD_PERIODS) / ECHO_HZ + 5e-9
 
-LOGIC_PORTS = ("clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done"
+LOGIC_PORTS = ("clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done track"
                " vddd 0")
 CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
 
@@ -62,7 +62,7 @@ Ctransducer in vcm 1p
 Rtransducer in vcm 100k
 Cload bp 0 1p
 
-Xafe in bp lp hp vcm iref code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en decision
+Xafe in bp lp hp vcm iref code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en track decision
 + vdd vddd 0 afe
 Xlogic {LOGIC_PORTS} logic
 """
@@ -71,8 +71,8 @@ Xlogic {LOGIC_PORTS} logic
 def static_logic(code):
     # the logic's own inverter pairs and wire estimates, in its order, each pair fed from a fixed level
     levels = {name: (code >> (5 - k)) & 1 for k, name in enumerate(CODE_BITS)}
-    levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=0, latch_en=0, done=1)
-    names = ("done", "latch_en", "inj_en", "pol", "ph2", "ph1", "ph0") + CODE_BITS
+    levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=0, latch_en=0, done=1, track=0)
+    names = ("track", "done", "latch_en", "inj_en", "pol", "ph2", "ph1", "ph0") + CODE_BITS
     lines = [f".subckt logic {LOGIC_PORTS[:-2]} vss"]
     for name in names:
         source = "vddd" if levels[name] else "vss"
@@ -116,6 +116,9 @@ def small_signal_deck(code):
     return f"""frontend small signal at code {code}
 {ngspice.header()}
 {bench(static_logic(code), ramp=False)}
+* The latch reference holds bp's level from the end of reset on a capacitor, which has no DC path of its
+* own here. A high resistance to vcm puts it there, and the preamplifier stays balanced as in the transient.
+Rheld xafe.reference vcm 1G
 .control
 set num_threads=1
 set wr_singlescale

@@ -1,10 +1,11 @@
-offset at the latch input from the ota and the preamplifier
+offset at the latch input from the ota and the latch, with the reference held at code 22
 .include ../cells/dvcc.spice
 .include ../cells/ota.spice
 .include ../cells/core.spice
 .include ../cells/dac.spice
 .include ../cells/bias.spice
 .include ../cells/latch.spice
+.include ../cells/hold.spice
 
 * supplies
 Vsupply supply 0 {vdd}
@@ -21,28 +22,37 @@ Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
 Xcore in lp bp hp vcm nbias tail vdd 0 core
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
+* reference held at the nominal code, as at the end of reset
+Vtrack track_source 0 PWL(0 {vdd} 1.9u {vdd} 1.9002u 0)
+Rtrack track_source tracking 50
+Xhold bp tracking held vcm vdd 0 hold
+
 * latch strobed at the tone rate
 * The probe carries no current, so it moves the latch input without moving bp. It ramps by 0.5 mV a
-* strobe, and the decision flips where it cancels the offset of bp and of the whole latch.
-Vprobe bp probe PWL(0 -20m 16.1u 20m)
-Xlatch probe vcm strobe enable ilat decided vdd 0 latch
+* strobe from 2.5 us, and the decision flips where it cancels what is left of the offset of bp after
+* the hold, with that of the whole latch.
+Vprobe bp probe PWL(0 0 2.5u 0 2.5001u -20m 18.6u 20m)
+Xlatch probe held strobe enable ilat decided vdd 0 latch
 Vstrobe strobe_source 0 PULSE(0 {vdd} 100n 0.5n 0.5n 99.5n 200n)
 Rstrobe strobe_source strobe 50
-Venable enable 0 {vdd}
+Venable enable_source 0 PWL(0 0 1.925u 0 1.9252u {vdd})
+Renable enable_source enable 50
 
 * transducer and load
 Ctransducer in vcm 1p
 Rtransducer in vcm 100k
 Cload bp 0 1p
 
-* top code, where the ota mirrors carry the most current
+* code 22 while the reference tracks, then the top code, where the ota mirrors carry the most current
+* and move furthest from their state at code 22
 Vdrive drive 0 {vdd}
-Rdrive5 drive bit5 1k
+Vraise raise 0 PWL(0 0 2u 0 2.0002u {vdd})
+Rdrive5 raise bit5 1k
 Rdrive4 drive bit4 1k
-Rdrive3 drive bit3 1k
+Rdrive3 raise bit3 1k
 Rdrive2 drive bit2 1k
 Rdrive1 drive bit1 1k
-Rdrive0 drive bit0 1k
+Rdrive0 raise bit0 1k
 
 * the first strobe after power-up needs the tighter tolerance to settle the set-reset latch
 .options method=gear reltol=1e-4
@@ -52,16 +62,16 @@ save bp vcm decided probe
 op
 let bp_offset_mv = 1000 * (v(bp) - v(vcm))
 echo "bp_offset_mv = $&bp_offset_mv"
-tran 1n 16.1u
+tran 1n 18.6u
 let flip = 0
-meas tran flip when v(decided)=1.5 cross=1 td=250n
+meas tran flip when v(decided)=1.5 cross=1 td=2.75u
 set flip = "$&flip"
 if $flip le 0
   echo "the decision did not flip within 20 mV"
   quit 1
 end
 * the flip follows the strobe at which the ramp crossed the offset, half a step back on average
-let offset_mv = 1000 * (-20m + 40m * $flip / 16.1u) - 0.25
+let offset_mv = 1000 * (-20m + 40m * ($flip - 2.5u) / 16.1u) - 0.25
 echo "offset_mv = $&offset_mv"
 quit 0
 .endc

@@ -1,4 +1,4 @@
-.subckt afe in bp lp hp vcm iref code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en decision
+.subckt afe in bp lp hp vcm iref code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en track decision
 + vdd vddd vss
 
 * bias and filter
@@ -22,10 +22,13 @@ Xshiftc ph2 phase_c vddd vdd vss shifter
 Xshiftp pol polarity vddd vdd vss shifter
 Xshifti inj_en inject vddd vdd vss shifter
 Xshiftl latch_en strobe_enable vddd vdd vss shifter
+Xshiftr track tracking vddd vdd vss shifter
 
 * tone and decision
 Xinjector phase_a phase_b phase_c polarity inject iinj in vdd vss injector
-Xlatch bp vcm phase_b strobe_enable ilat decided vdd vss latch
+* The latch compares bp with its own level held at the end of reset, which takes out the DC offset of bp.
+Xhold bp tracking reference vcm vdd vss hold
+Xlatch bp reference phase_b strobe_enable ilat decided vdd vss latch
 Xshiftd decided decision vddd vdd vss shifter_down
 
 * wire estimates

@@ -23,19 +23,19 @@ Xcopy_ref level_ref drain_ref copy_ref vdd sg13_hv_pmos w=40u l=0.8u ng=1 ad=11.
 Xlevel_in diode_in middle_in level_in level_in sg13_hv_pmos w=5u l=0.4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u ; 5 um leaves level_in within 0.1 V of vcm at code 22
 Xlevel_ref diode_ref middle_ref level_ref level_ref sg13_hv_pmos w=5u l=0.4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
 * nmos sinks, wide-swing cascoded
-Xdiode_in middle_in diode_in foot_in vss sg13_hv_nmos w=16u l=0.9u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u ; about 0.3 V overdrive, 14 um2 for matching
+Xdiode_in middle_in diode_in foot_in vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u ; 22 um2 for matching, and a gate low enough at slow_hot to leave the cascode room
 XRfoot_in foot_in vss vss rppd w=4u l=72u b=0 ; 4.7 kOhm, 0.2 V at 42.5 uA
-Xsink_on middle_on diode_in sink_on vss sg13_hv_nmos w=16u l=0.9u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u
+Xsink_on middle_on diode_in sink_on vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
 XRsink_on sink_on vss vss rppd w=4u l=72u b=0
-Xdiode_ref middle_ref diode_ref foot_ref vss sg13_hv_nmos w=16u l=0.9u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u
+Xdiode_ref middle_ref diode_ref foot_ref vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
 XRfoot_ref foot_ref vss vss rppd w=4u l=72u b=0
-Xsink_op middle_op diode_ref sink_op vss sg13_hv_nmos w=16u l=0.9u ng=1 ad=4.64p as=4.64p pd=32.58u ps=32.58u
+Xsink_op middle_op diode_ref sink_op vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
 XRsink_op sink_op vss vss rppd w=4u l=72u b=0
 * cascodes on ref, which the core holds at vcm, so every sink drain sits one gate voltage below vcm
-Xcascode_in diode_in ref middle_in vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Xcascode_on on ref middle_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Xcascode_ref diode_ref ref middle_ref vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-Xcascode_op op ref middle_op vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+Xcascode_in diode_in ref middle_in vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; 4 um left the sinks in triode at the top codes at slow_hot
+Xcascode_on on ref middle_on vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
+Xcascode_ref diode_ref ref middle_ref vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
+Xcascode_op op ref middle_op vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
 * wire estimates
 Cwire_in in vss 10f
 Cwire_op op vss 10f

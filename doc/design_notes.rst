@@ -30,6 +30,9 @@ Random offset of the ota
 Range short at slow_hot after the mirror change
    With the cascoded mirrors of the first cut, code 63 reached only 4.45 MHz at slow_hot (trim), and the frontend bench calibrated to 4.36 MHz with 4 % THD. The pmos copies into the nmos mirrors were in triode at 98 uA, which cut the share of the reference side in the output current and with it the ota's gm. The wider pmos devices of the offset fix keep them saturated, and code 63 now reaches 5.17 MHz at slow_hot (trim, whole sign-off run).
 
+Sinks in triode at the top codes at slow_hot
+   Operating points of the offset deck at codes 22 to 63 showed bp moving by up to 9.6 mV between code 22 and code 63 at slow_hot in the eight mismatch samples, against under 1 mV at typical and slow_cold. At slow_hot and code 60 the 4u/0.45u cascodes needed 1.2 V of gate voltage, which put the sink drains 0.1 V above their sources, deep in triode, and the mirror ratio then rested on the cascodes. The cascodes were widened to 12u/0.45u and the sinks to 24u/0.9u. The largest move from code 22 fell to 1.97 mV at code 63 and 1.55 mV at code 60 at slow_hot, code 63 still reaches 5.15 MHz there, and Q at code 22 stayed at 1.00 (trim, typical).
+
 Excess phase of the larger mirrors
    The larger ota mirrors lag the lp integrator and raised Q at code 22 from 1.05 to 1.25 at typical. A 600 Ohm rppd in series with C1 puts a zero near 44 MHz that takes the lag back, and Q at code 22 is 0.95 to 1.08 over slow_hot, typical and fast_cold (trim).
 
@@ -38,6 +41,9 @@ Latch
 
 Offset of the StrongARM through a low preamplifier gain
    With the ota resized, the offset bench was extended from the DC level of bp to the whole latch, with a slow ramp in series with its input and the decision read at each strobe. At typical and code 63 the eight mismatch samples gave a sigma of 6.2 mV and a worst sample of 15.3 mV, against 2.8 mV for bp alone. The preamplifier had a gain of about 3.5, and the 4u/0.45u StrongARM inputs carried a sigma of several millivolts that it divided only by that much. The preamplifier tail was raised from 15 to 30 uA with loads of 30 kOhm, and the StrongARM inputs were widened to 8u/0.9u. The sigma came down to 3.0 mV (offset bench, typical, eight samples), and the latch instant moved by less than 0.1 ns (timing, typical, delay_ns 0.378). The kickback at the latch input rose from 0.06 to 0.92 mV with the larger StrongARM devices.
+
+False balance at the first trial
+   With the resized ota and latch, two of eight typical mismatch samples of the frontend bench still ended their search at the first trial code 32 with a two-two tie, at 5.24 and 5.27 MHz. In one of them bp sat 4.5 mV below vcm on average over a tone period, while the tone moved bp by only 4.4 mV at the latch instant at code 32. Sizing alone had brought the offset sigma down to about 3 mV, and each further step cost Q or range. The latch now compares bp with its own level, sampled on a 2 pF capacitor while the logic is in reset and held from one clock before the injector starts. The hold takes out the DC offset of bp at code 22, and what remains is the change of that offset with code and the offset of the latch itself.
 
 Tone injector
 -------------
@@ -55,4 +61,4 @@ Operating point of the small-signal decks
    The .ac and .noise decks of the frontend bench first used the same ramped supplies as the transient, and a ramp's value at time zero is what the operating point takes. Every device was off, and the bandpass response was a rising curve with its peak at the top of the sweep, which the measurement rejected. The small-signal decks now use plain levels for the supplies and vcm.
 
 Run time and convergence of the frontend transient
-   At reltol 1e-4 the transient took about 550 s, against the 5 minutes allowed. At reltol 1e-3 it gave the same code and figures within 1 % in about 340 s with other runs sharing the machine, and in 244 s in a run of its own at typical. With the KLU solver the ramp of typical mismatch sample 2 stopped at 0.63 us with too small a time step. The default sparse solver ran the same sample through in 135 s, and is kept.
+   At reltol 1e-4 the transient took about 550 s, against the 5 minutes allowed. At reltol 1e-3 it gave the same code and figures within 1 % in about 340 s with other runs sharing the machine, and in 244 s in a run of its own at typical. With the KLU solver the ramp of typical mismatch sample 2 stopped at 0.63 us with too small a time step. The default sparse solver ran the same sample through in 135 s, and is kept. In the next whole sign-off run, typical mismatch sample 6 stopped the same way at 0.64 us with the sparse solver. A shunt of 1 TOhm on every node (rshunt) carried it through, and left the figures of the typical corner unchanged to the last printed digit.

@@ -7,7 +7,8 @@ module tune (
     output logic       pol,
     output logic       inj_en,
     output logic       latch_en,
-    output logic       done
+    output logic       done,
+    output logic       track
 );
 
   localparam logic [5:0] NominalCode = 6'd22;
@@ -39,6 +40,12 @@ module tune (
   end
 
   assign reset_n = reset_chain[1];
+
+  // latch reference
+  // The reference follows bp while the logic is in reset, with the tone off
+  // and the code at its nominal value, and holds from one clock before the
+  // injector starts. It stays held after done, so that it never loads bp.
+  assign track = ~reset_n;
 
   // clock divider
   always_ff @(posedge clk or negedge reset_n) begin

@@ -2,7 +2,7 @@
 // in the instance's node lists.
 module tune_cosim (
     input  logic [2:0]  in,
-    output logic [12:0] out
+    output logic [13:0] out
 );
 
   logic       clk;
@@ -14,9 +14,10 @@ module tune_cosim (
   logic       inj_en;
   logic       latch_en;
   logic       done;
+  logic       track;
 
   assign {clk, rst_n, decision} = in;
-  assign out = {done, latch_en, inj_en, pol, ph, code};
+  assign out = {track, done, latch_en, inj_en, pol, ph, code};
 
   tune calibration (
       .clk     (clk),
@@ -27,7 +28,8 @@ module tune_cosim (
       .pol     (pol),
       .inj_en  (inj_en),
       .latch_en(latch_en),
-      .done    (done)
+      .done    (done),
+      .track   (track)
   );
 
 endmodule

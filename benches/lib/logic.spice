@@ -1,6 +1,6 @@
 * The deck that includes this file defines .model tune_model d_cosim at top
 * level and includes the kit's standard cells.
-.subckt logic clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done vddd vss
+.subckt logic clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done track vddd vss
 
 * inputs
 ainputs [clk rst_n decision] [clk_logic rst_n_logic decision_logic] logic_input
@@ -9,17 +9,19 @@ ainputs [clk rst_n decision] [clk_logic rst_n_logic decision_logic] logic_input
 * search
 * Node lists run from the most significant bit of the wrapper's vectors.
 atune [clk_logic rst_n_logic decision_logic]
-+ [done_logic latch_en_logic inj_en_logic pol_logic ph2_logic ph1_logic ph0_logic
++ [track_logic done_logic latch_en_logic inj_en_logic pol_logic ph2_logic ph1_logic ph0_logic
 +  code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] tune_model
 
 * outputs
-aoutputs [done_logic latch_en_logic inj_en_logic pol_logic ph2_logic ph1_logic ph0_logic
+aoutputs [track_logic done_logic latch_en_logic inj_en_logic pol_logic ph2_logic ph1_logic ph0_logic
 + code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
-+ [done_bridge latch_en_bridge inj_en_bridge pol_bridge ph2_bridge ph1_bridge ph0_bridge
++ [track_bridge done_bridge latch_en_bridge inj_en_bridge pol_bridge ph2_bridge ph1_bridge ph0_bridge
 +  code5_bridge code4_bridge code3_bridge code2_bridge code1_bridge code0_bridge] logic_output
 .model logic_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1n t_fall=0.1n
 
 * output buffers
+xtrack_first track_middle track_bridge vddd vss sg13g2_inv_1
+xtrack_second track track_middle vddd vss sg13g2_inv_1
 xdone_first done_middle done_bridge vddd vss sg13g2_inv_1
 xdone_second done done_middle vddd vss sg13g2_inv_1
 xlatch_en_first latch_en_middle latch_en_bridge vddd vss sg13g2_inv_1
@@ -48,6 +50,7 @@ xcode0_first code0_middle code0_bridge vddd vss sg13g2_inv_1
 xcode0_second code0 code0_middle vddd vss sg13g2_inv_1
 
 * wire estimates, route from the logic to the shifters
+ctrack_wire track vss 5f
 cdone_wire done vss 5f
 clatch_en_wire latch_en vss 5f
 cinj_en_wire inj_en vss 5f

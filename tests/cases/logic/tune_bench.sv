@@ -19,7 +19,8 @@ module tune_bench;
   localparam int CheckIdle = 6;
   localparam int CheckBalance = 7;
   localparam int CheckPhases = 8;
-  localparam int CheckCount = 9;
+  localparam int CheckTrack = 9;
+  localparam int CheckCount = 10;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -30,6 +31,7 @@ module tune_bench;
   logic       inj_en;
   logic       latch_en;
   logic       done;
+  logic       track;
 
   tune dut (
       .clk     (clk),
@@ -40,7 +42,8 @@ module tune_bench;
       .pol     (pol),
       .inj_en  (inj_en),
       .latch_en(latch_en),
-      .done    (done)
+      .done    (done),
+      .track   (track)
   );
 
   always #(ClockPeriod / 2) clk = ~clk;
@@ -72,6 +75,7 @@ module tune_bench;
   bit          polarity_bad;
   bit          idle_bad;
   bit          phases_bad;
+  bit          track_bad;
 
   logic [5:0]  previous_code;
   logic [2:0]  previous_ph;
@@ -79,6 +83,7 @@ module tune_bench;
   logic        previous_inj_en;
   logic        previous_latch_en;
   logic        previous_done;
+  logic        previous_track;
 
   int          runs[CheckCount];
   int          fails[CheckCount];
@@ -91,7 +96,7 @@ module tune_bench;
 
   string       check_names[CheckCount] = '{
       "reset state", "final code", "reference search", "done time", "decision spacing",
-      "polarity edge", "idle after done", "balance", "phases"};
+      "polarity edge", "idle after done", "balance", "phases", "reference hold"};
 
   function automatic bit answer(input real trial, input logic inverted, input real goal,
                                 input real bias);
@@ -188,6 +193,10 @@ module tune_bench;
 
       if (inj_en === 1'b1 && previous_inj_en !== 1'b1) last_enable_change = edge_time;
 
+      // the reference must hold from the edge before the injector starts
+      if (track !== 1'b0 && (inj_en !== 1'b0 || latch_en !== 1'b0 || done !== 1'b0)) track_bad = 1'b1;
+      if (inj_en === 1'b1 && previous_inj_en !== 1'b1 && previous_track !== 1'b0) track_bad = 1'b1;
+
       if (!seen_done && done !== 1'b1) begin
         if (ph[1] !== previous_ph[0] || ph[2] !== previous_ph[1]) phases_bad = 1'b1;
         if (previous_ph[1] === 1'b0 && ph[1] === 1'b1) begin
@@ -218,6 +227,7 @@ module tune_bench;
     previous_inj_en   = inj_en;
     previous_latch_en = latch_en;
     previous_done     = done;
+    previous_track    = track;
   end
 
   task automatic run_case(input string name, input real goal, input real bias,
@@ -241,10 +251,10 @@ module tune_bench;
     #(7.3);
     rst_n = 1'b0;
     #(1.0);
-    $sformat(detail, "code %0d ph %b pol %b inj_en %b latch_en %b done %b", code, ph, pol,
-             inj_en, latch_en, done);
+    $sformat(detail, "code %0d ph %b pol %b inj_en %b latch_en %b done %b track %b", code, ph,
+             pol, inj_en, latch_en, done, track);
     record(CheckReset, code !== 6'd22 || ph !== 3'b000 || pol !== 1'b0 || inj_en !== 1'b0
-           || latch_en !== 1'b0 || done !== 1'b0, detail);
+           || latch_en !== 1'b0 || done !== 1'b0 || track !== 1'b1, detail);
     #(100.0);
     @(posedge clk);
     #(phase);
@@ -261,6 +271,7 @@ module tune_bench;
     polarity_bad       = 1'b0;
     idle_bad           = 1'b0;
     phases_bad         = 1'b0;
+    track_bad          = 1'b0;
     last_phase_rise    = -1.0;
     release_time       = $realtime;
     last_code_change   = release_time;
@@ -283,6 +294,7 @@ module tune_bench;
     record(CheckSpacing, spacing_bad, "fewer than two settled strobes of a polarity");
     record(CheckPolarityEdge, polarity_bad, "pol moved without a phase b rising edge");
     record(CheckPhases, phases_bad, "phase a, b, c out of step");
+    record(CheckTrack, track_bad, "reference tracking with the injector, latch or done up");
     if (!seen_done) begin
       record(CheckDoneTime, 1'b1, "done never rose");
       record(CheckReference, 1'b1, "done never rose");

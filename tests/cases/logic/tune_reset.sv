@@ -16,8 +16,9 @@ module tune_reset;
   logic        inj_en;
   logic        latch_en;
   logic        done;
-  logic [12:0] outputs;
-  logic [12:0] unknown;
+  logic        track;
+  logic [13:0] outputs;
+  logic [13:0] unknown;
   logic        strobe_before;
   logic [5:0]  code_before;
   logic        pol_before;
@@ -33,16 +34,17 @@ module tune_reset;
       .pol     (pol),
       .inj_en  (inj_en),
       .latch_en(latch_en),
-      .done    (done)
+      .done    (done),
+      .track   (track)
   );
 
-  assign outputs = {done, latch_en, inj_en, pol, ph, code};
+  assign outputs = {track, done, latch_en, inj_en, pol, ph, code};
 
   always #(ClockPeriod / 2) clk = ~clk;
 
   task automatic sample;
     int index;
-    for (index = 0; index < 13; index++)
+    for (index = 0; index < 14; index++)
       if (outputs[index] === 1'bx || outputs[index] === 1'bz) unknown[index] = 1'b1;
     samples++;
   endtask

@@ -21,9 +21,9 @@ code -->| dac        |---------->| core                                  |
             +----------+         +---------------------------------------+         |
                  ^ phase b, pol (3.3 V)                                            |
                  +---------> strobe --> +-------------------------------+ <--------+
- logic (1.2 V) <-- shifter <-- decision <-| latch: preamplifier,          | <-- vcm
+ logic (1.2 V) <-- shifter <-- decision <-| latch: preamplifier,          | <-- hold <-- bp
  clk 40 MHz --> tune.sv --> shifters --> code, ph[2:0], pol, inj_en,      |
-                                         latch_en                         |
+                                         latch_en, track                  |
 ```
 
 ## Results
@@ -64,6 +64,7 @@ far are in `signoff/pending`, and the findings of the design review are in `doc/
 | bias | cells/bias.spice | reference diode and PMOS cascode mirrors for the dac, injector and latch |
 | injector | cells/injector.spice | three steering cells, 1 : sqrt 2 : 1, with polarity swap and enable |
 | latch | cells/latch.spice | preamplifier biased in every mode, StrongARM latch and SR latch |
+| hold | cells/hold.spice | latch reference, bp sampled on 2 pF during reset and held through the search |
 | shifter | cells/shifter.spice | 1.2 V to 3.3 V shifter with matched edges |
 | shifter_down | cells/shifter_down.spice | 3.3 V to 1.2 V shifter for the decision |
 | afe | cells/afe.spice | the analog top that joins the blocks |
