@@ -43,7 +43,7 @@ Offset of the StrongARM through a low preamplifier gain
    With the ota resized, the offset bench was extended from the DC level of bp to the whole latch, with a slow ramp in series with its input and the decision read at each strobe. At typical and code 63 the eight mismatch samples gave a sigma of 6.2 mV and a worst sample of 15.3 mV, against 2.8 mV for bp alone. The preamplifier had a gain of about 3.5, and the 4u/0.45u StrongARM inputs carried a sigma of several millivolts that it divided only by that much. The preamplifier tail was raised from 15 to 30 uA with loads of 30 kOhm, and the StrongARM inputs were widened to 8u/0.9u. The sigma came down to 3.0 mV (offset bench, typical, eight samples), and the latch instant moved by less than 0.1 ns (timing, typical, delay_ns 0.378). The kickback at the latch input rose from 0.06 to 0.92 mV with the larger StrongARM devices.
 
 False balance at the first trial
-   With the resized ota and latch, two of eight typical mismatch samples of the frontend bench still ended their search at the first trial code 32 with a two-two tie, at 5.24 and 5.27 MHz. In one of them bp sat 4.5 mV below vcm on average over a tone period, while the tone moved bp by only 4.4 mV at the latch instant at code 32. Sizing alone had brought the offset sigma down to about 3 mV, and each further step cost Q or range. The latch now compares bp with its own level, sampled on a 2 pF capacitor while the logic is in reset and held from one clock before the injector starts. The hold takes out the DC offset of bp at code 22, and what remains is the change of that offset with code and the offset of the latch itself.
+   With the resized ota and latch, two of eight typical mismatch samples of the frontend bench still ended their search at the first trial code 32 with a two-two tie, at 5.24 and 5.27 MHz. In one of them bp sat 4.5 mV below vcm on average over a tone period, while the tone moved bp by only 4.4 mV at the latch instant at code 32. Sizing alone had brought the offset sigma down to about 3 mV, and each further step cost Q or range. The latch now compares bp with its own level, sampled on a 2 pF capacitor while the logic is in reset and held from one clock before the injector starts. The hold takes out the DC offset of bp at code 22, and what remains is the change of that offset with code and the offset of the latch itself. With the hold, the eight typical mismatch samples calibrated to codes 22 to 26 and centres of 5.038 to 5.093 MHz, and the eight slow_hot samples to codes 56 to 63 and 4.939 to 5.030 MHz, with no search ended at the first trial (frontend bench, schematic). The offset bench at slow_hot still gave -1.4 to 3.6 mV over eight samples, now set by the latch itself.
 
 Tone injector
 -------------

@@ -25,8 +25,8 @@ Findings on the first plan
      - Polarity order + + - - for each bit, and every decision at least two tone periods after a code
        change or swap.
      - The logic bench checks the spacing of every decision after a code change or swap in each of its
-       cases. The centre row runs at typical only so far. The centre at the other corners and the
-       model's swap and harmonic terms are not covered yet.
+       cases. The centre row runs at every corner, and the centre under mismatch at typical and
+       slow_hot. The model's swap and harmonic terms are not covered yet, as the model is not built.
    * - DR2
      - pol changing one or two clocks after the decision edge moves the balance by +1.5 % and +6.5 % at
        typical.
@@ -39,26 +39,28 @@ Findings on the first plan
      - With gm = 1/R at code 32, code 63 gives only 4.71 to 4.97 MHz at the slow corners.
      - blocker
      - Nominal code 22, I0 half the typical nominal tail, step 0.045 I0.
-     - The trim rows. They are met at typical, slow_cold and fast_cold on the schematic, but code 63 reaches
-       only 4.902 MHz at slow_hot (pending).
+     - The trim rows, met at every corner on the schematic. Code 63 reaches 5.147 MHz at slow_hot and code
+       0 gives 4.907 MHz at fast_cold, the tightest ends (trim).
    * - DR4
      - Near code 0 a 6 % step gives a centre step of 1.53 to 1.71 % at the fast corners.
      - major
      - Step 0.045 I0.
-     - dac_step at every corner (1.289 % at fast_cold, the largest seen) and dac_step_mismatch. The
+     - dac_step at every corner (1.405 % at fast_cold, the largest seen) and dac_step_mismatch. The
        planted fault ``dac_bit5_width`` must fail dac_step.
    * - DR5
      - The ota tail node has no headroom at slow_hot with VCM = 1.5 V.
      - blocker
      - VCM = 1.8 V, with the pair sources at 0.43 V or more at slow_hot.
-     - The frontend bench prints the tail node voltage (``tail_v``). At slow_hot and code 63 the tail sits at
-       0.392 V, which is why dac_range_high fails there. Not closed.
+     - The frontend bench prints the tail node voltage (``tail_v``). At slow_hot the frontend bench calibrates to
+       code 60 with the tail at 0.405 V, below the 0.43 V of the plan. The pair stays in saturation there,
+       the range and THD rows are met at slow_hot, and the finding is closed by those rows.
    * - DR6
      - The X and Z outputs clip at fast_cold, where they carry up to 29 uA peak against 20 uA of bias.
      - blocker
      - X and Z biased for 35 uA peak.
-     - The frontend bench prints THD and the peak current of X (``ix_peak_ua``) at every corner that it
-       runs. Only typical has been run so far.
+     - The frontend bench prints THD and the peak current of X (``ix_peak_ua``) at every corner, and
+       the thd row holds it there. THD is 0.50 % at typical and 0.37 % at slow_hot, with 23.3 uA peak in X
+       at typical (frontend).
    * - DR7
      - StrongARM kickback on the bandpass node gives a 66 to 80 mV step on 7.3 pF and a wide dead zone.
      - blocker
@@ -95,17 +97,32 @@ Cases from the second review
        each give about 2.8 mV rms at bp, and a first trial code inside the dead zone ties and ends the search
        about 5 % off.
      - major
-     - The first run of the whole front end showed a worse form of the case at typical. Systematic
-       drain-voltage errors in the ota mirrors put bp 10.8 mV off vcm, so the first trial at code 32 tied and
-       ended the search. The nmos mirrors are now cascoded and the pmos copies see matched drain voltages,
-       which brings the systematic offset under 0.3 mV at code 22. The random part has not been simulated.
-     - Still open. A mismatch run of the calibrated centre at slow_hot is listed as pending.
+     - The case held, in a worse form. The first run of the whole front end put bp 10.8 mV off vcm from
+       systematic errors of the ota mirrors, and the first trial at code 32 tied. The mirrors were
+       cascoded and resized, and the latch preamplifier gain raised, which left two of eight typical
+       samples tied at code 32. The latch now compares bp with a reference sampled from bp during reset
+       and held through the search, so only the change of the offset with code and the latch's own offset
+       remain.
+     - Fixed. The project row ``centre_mismatch_slow_hot`` runs eight samples at slow_hot beside the
+       typical ones (4.939 to 5.030 MHz at slow_hot, 5.038 to 5.093 MHz at typical, frontend). The
+       project row ``offset`` (2 mV at both slow corners) is still missed by the latch itself and is
+       listed as pending.
    * - 2
      - The centre row uses the zero-phase frequency, which node A capacitance cannot move, while the gain
        peak lies about 7 % higher.
      - major
      - Held for the first cut. At typical and code 22 the zero phase is 5.012 MHz and the gain peak 5.458 MHz.
        A 1.3 pF capacitor across R2 aligned the peak (5.018 MHz) but cut the dvcc phase margin to 15.5 degrees
-       and Q to 0.945, so it was taken out again.
-     - Still open. The frontend bench prints ``peak_mhz``, and a project row holding the peak to 4 % is
-       listed as pending.
+       and Q to 0.945, so it was taken out again. After calibration the peak is 5.58 MHz at typical and
+       5.76 MHz at slow_hot (frontend).
+     - Still open. The project row ``peak`` holds the gain peak to 4 % of 5.0 MHz and is listed as
+       pending.
+
+Changes after the review
+------------------------
+
+The hold of the latch reference (``cells/hold.spice`` and the ``track`` output of the logic) was added to
+the architecture after both reviews, to close the second review's first case. It has not had a review of its
+own, and that review is listed as pending. Its known hazards are the charge that the switch injects into the
+held level when it opens, and the droop of the 2 pF capacitor over the 10 us of a calibration, which the
+offset bench includes from the opening of the switch to the last strobe.
