@@ -59,8 +59,8 @@ Findings on the first plan
      - blocker
      - X and Z biased for 35 uA peak.
      - The frontend bench prints THD and the peak current of X (``ix_peak_ua``) at every corner, and
-       the thd row holds it there. THD is 0.50 % at typical and 0.37 % at slow_hot, with 23.3 uA peak in X
-       at typical (frontend).
+       the thd row holds it there. X carries 29.0 uA peak at fast_cold against the 35 uA of its bias, and
+       THD is 0.69 % there, the worst of the four corners (frontend, whole sign-off run).
    * - DR7
      - StrongARM kickback on the bandpass node gives a 66 to 80 mV step on 7.3 pF and a wide dead zone.
      - blocker
@@ -78,7 +78,9 @@ Findings on the first plan
      - About 24 full transients at a 10 minute cap fill the CI target.
      - minor
      - A 5 minute cap on a frontend transient and faults aimed at short benches.
-     - ``.ci/run`` prints its own run time, and the frontend bench prints its run time (``runtime_s``).
+     - ``.ci/run`` prints its own run time (1085 s for the whole run on a clean clone), and the frontend
+       bench prints its run time (``runtime_s``). A full six-bit search at fast_cold takes 331 s in the
+       whole run and 423 s alone, over the 5 minute cap, which is listed as pending.
 
 Cases from the second review
 ----------------------------

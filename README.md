@@ -28,30 +28,34 @@ code -->| dac        |---------->| core                                  |
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation (no block is drawn yet) at the typical
-corner (tt, 3.3 V, 27 C) unless the table says otherwise. The bench that produced it is named beside it.
-Rows that are not met stand in `signoff/pending` with their best figures.
+Every figure below comes from a transistor-level schematic simulation in the whole `signoff run` of
+`.ci/run` (no block is drawn yet). The value column is the typical corner (tt, 3.3 V, 27 C), and the worst
+column is the worst of the four corners (typical, slow_cold, slow_hot, fast_cold) with the corner named. Rows
+that are not met stand in `signoff/pending` with their best figures.
 
-| figure | limit | value | run |
-|---|---|---|---|
-| centre after calibration | 4.8 to 5.2 MHz | RESULT_CENTRE MHz | frontend, schematic |
-| centre at code 22, before calibration | reported | RESULT_PRECAL MHz | frontend, schematic |
-| calibrated code | | RESULT_CODE | frontend, schematic |
-| Q after calibration | 0.7 to 1.4 | RESULT_Q | frontend, schematic |
-| gain peak after calibration | reported | RESULT_PEAK MHz | frontend, schematic |
-| calibration time | at most 10 us | RESULT_DONE us | frontend, schematic |
-| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV | RESULT_ECHO mV | frontend, schematic |
-| THD of that swing | at most 2 % | RESULT_THD % | frontend, schematic |
-| supply current after calibration | at most 0.6 mA | RESULT_IDD mA | frontend, schematic |
-| input-referred noise at 5 MHz | at most 8 pA/rtHz | RESULT_NOISE pA/rtHz | frontend, schematic |
-| largest centre step between codes | at most 1.5 % | RESULT_STEP % | trim, schematic |
-| centre at code 0 and code 63 | at most 4.95, at least 5.05 MHz | RESULT_RANGE MHz | trim, schematic |
-| X follower phase margin | at least 45 deg | RESULT_PM deg | dvcc, schematic |
-| latch aperture plus injector delay | at most 0.5 ns | RESULT_DELAY ns | timing, schematic |
-| calibration logic bench failures | 0 | 0 of 449 cases | logic, Icarus |
+| figure | limit | typical | worst | run |
+|---|---|---|---|---|
+| centre after calibration | 4.8 to 5.2 MHz | 5.052 MHz | 5.068 MHz, slow_cold | frontend, schematic |
+| centre after calibration, eight mismatch samples | 4.8 to 5.2 MHz | 5.038 to 5.093 MHz | 4.939 to 5.030 MHz, slow_hot | frontend, schematic |
+| centre at code 22, before calibration | reported | 4.991 MHz | 4.222 to 5.916 MHz | frontend, schematic |
+| calibrated code | | 24 | 4 at fast_cold, 60 at both slow corners | frontend, schematic |
+| Q after calibration | 0.7 to 1.4 | 1.011 | 1.399, fast_cold | frontend, schematic |
+| gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.584 MHz | 5.856 MHz, slow_cold (missed) | frontend, schematic |
+| calibration time | at most 10 us | 4.11 us | 7.71 us, fast_cold | frontend, schematic |
+| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 197.2 mV | 145.7 to 295.8 mV | frontend, schematic |
+| THD of that swing | at most 2 % | 0.50 % | 0.69 %, fast_cold | frontend, schematic |
+| supply current after calibration | at most 0.6 mA at typical | 0.516 mA | | frontend, schematic |
+| input-referred noise at 5 MHz | at most 8 pA/rtHz | 10.18 pA/rtHz (missed) | 10.81 pA/rtHz, slow_hot (missed) | frontend, .noise, schematic |
+| largest centre step between codes | at most 1.5 % | 1.167 % | 1.405 %, fast_cold | trim, schematic |
+| centre at code 0 | at most 4.95 MHz | 4.146 MHz | 4.907 MHz, fast_cold | trim, schematic |
+| centre at code 63 | at least 5.05 MHz | 6.164 MHz | 5.147 MHz, slow_hot | trim, schematic |
+| X follower phase margin | at least 45 deg | 58.1 deg | 56.5 deg, slow_hot | dvcc, schematic |
+| latch aperture plus injector delay | at most 0.5 ns | 0.378 ns | 0.703 ns, slow_hot (missed) | timing, schematic |
+| offset at the latch input, code 63 | 2 mV (project row, slow corners) | | 3.61 mV, slow_hot (missed) | offset, schematic |
+| calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
 
-The other corners, mismatch, the model and the layout are not closed yet. Their rows and the figures seen so
-far are in `signoff/pending`, and the findings of the design review are in `doc/design_review.rst`.
+The model, the flow of the logic and the layout are not built yet. Their rows are in `signoff/pending`, and the
+findings of the design review are in `doc/design_review.rst`.
 
 ## Blocks
 
