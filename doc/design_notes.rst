@@ -46,7 +46,7 @@ False balance at the first trial
    With the resized ota and latch, two of eight typical mismatch samples of the frontend bench still ended their search at the first trial code 32 with a two-two tie, at 5.24 and 5.27 MHz. In one of them bp sat 4.5 mV below vcm on average over a tone period, while the tone moved bp by only 4.4 mV at the latch instant at code 32. Sizing alone had brought the offset sigma down to about 3 mV, and each further step cost Q or range. The latch now compares bp with its own level, sampled on a 2 pF capacitor while the logic is in reset and held from one clock before the injector starts. The hold takes out the DC offset of bp at code 22, and what remains is the change of that offset with code and the offset of the latch itself. With the hold, the eight typical mismatch samples calibrated to codes 22 to 26 and centres of 5.038 to 5.093 MHz, and the eight slow_hot samples to codes 56 to 63 and 4.939 to 5.030 MHz, with no search ended at the first trial (frontend bench, schematic). The offset bench at slow_hot still gave -1.4 to 3.6 mV over eight samples, now set by the latch itself.
 
 Run time of a full search at fast_cold
-   At fast_cold the search runs through all six bits and ends 7.71 us after reset release, and the frontend bench took 331 s in the whole sign-off run and 423 s in a run of its own, against the 5 minutes allowed. The transient takes about 41000 time points, 33000 of them during the search, at about 10 ms each. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. Four variants of the fast_cold transient deck were run side by side. A 2 ns step limit took 410 s, looser abstol and vntol 382 s, trapezoidal integration 354 s and trapezoidal integration with KLU 344 s, each with the same code, done time and echo swing as the 445 s of the deck as it stands. trtol 7 (set xtrtol) with trapezoidal integration took 150 s but ended the search at code 32 with a false balance, and with gear it stopped with too small a time step. The deck is unchanged and the run time stays open.
+   At fast_cold the search runs through all six bits and ends 7.71 us after reset release, and the frontend bench took 331 and 451 s in two whole sign-off runs and 423 s in a run of its own, against the 5 minutes allowed. The transient takes about 41000 time points, 33000 of them during the search, at about 10 ms each. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. Four variants of the fast_cold transient deck were run side by side. A 2 ns step limit took 410 s, looser abstol and vntol 382 s, trapezoidal integration 354 s and trapezoidal integration with KLU 344 s, each with the same code, done time and echo swing as the 445 s of the deck as it stands. trtol 7 (set xtrtol) with trapezoidal integration took 150 s but ended the search at code 32 with a false balance, and with gear it stopped with too small a time step. The deck is unchanged and the run time stays open.
 
 Tone injector
 -------------

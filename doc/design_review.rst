@@ -78,9 +78,9 @@ Findings on the first plan
      - About 24 full transients at a 10 minute cap fill the CI target.
      - minor
      - A 5 minute cap on a frontend transient and faults aimed at short benches.
-     - ``.ci/run`` prints its own run time (1085 s for the whole run on a clean clone), and the frontend
-       bench prints its run time (``runtime_s``). A full six-bit search at fast_cold takes 331 s in the
-       whole run and 423 s alone, over the 5 minute cap, which is listed as pending.
+     - ``.ci/run`` prints its own run time (1085 and 1197 s in two whole runs on clean clones), and the frontend
+       bench prints its run time (``runtime_s``). A full six-bit search at fast_cold takes 331 and 451 s in
+       two whole runs and 423 s alone, over the 5 minute cap, which is listed as pending.
 
 Cases from the second review
 ----------------------------
