@@ -1,13 +1,13 @@
 trim of the filter centre over the dac codes
-.include ../cells/dvcc.spice
-.include ../cells/ota.spice
-.include ../cells/core.spice
-.include ../cells/dac.spice
-.include ../cells/bias.spice
+* The whole analog top sits here with its logic lines held, so bp and node A carry the latch preamplifier,
+* the hold, the idle injector and the wire estimates of the afe.
+.include $ROOT/cells/afe.spice
 
 * supplies
 Vsupply supply 0 {vdd}
 Rsupply supply vdd 1
+Vlogic logic 0 {vddd}
+Rlogic logic vddd 1
 Vcommon common 0 1.8
 Rcommon common vcm 20
 
@@ -15,13 +15,13 @@ Rcommon common vcm 20
 Breference 0 reference I=10u*(temper+273.15)/300.15
 Rreference reference 0 10meg
 
-Xbias reference nbias idac iinj ilat vdd 0 bias
-Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
-Xcore in lp bp hp vcm nbias tail vdd 0 core
+Xafe in bp lp hp vcm reference code5 code4 code3 code2 code1 code0 idle idle idle idle idle idle idle decision
++ vdd vddd 0 afe
 
-* injector and latch reference diodes
-Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-Xlatch_diode ilat ilat 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* idle logic lines and the held reference
+* The hold has no DC path of its own with track low, so a high resistance puts the reference on vcm.
+Vidle idle 0 0
+Rheld xafe.reference vcm 1G
 
 * transducer and load
 Iecho vcm in dc 0 ac 1
@@ -31,23 +31,23 @@ Cload bp 0 1p
 
 * code bits
 Vdrive5 drive5 0 0
-Rdrive5 drive5 bit5 1k
+Rdrive5 drive5 code5 1k
 Vdrive4 drive4 0 0
-Rdrive4 drive4 bit4 1k
+Rdrive4 drive4 code4 1k
 Vdrive3 drive3 0 0
-Rdrive3 drive3 bit3 1k
+Rdrive3 drive3 code3 1k
 Vdrive2 drive2 0 0
-Rdrive2 drive2 bit2 1k
+Rdrive2 drive2 code2 1k
 Vdrive1 drive1 0 0
-Rdrive1 drive1 bit1 1k
+Rdrive1 drive1 code1 1k
 Vdrive0 drive0 0 0
-Rdrive0 drive0 bit0 1k
+Rdrive0 drive0 code0 1k
 
 .control
 set num_threads=1
-save bp supply
+save bp logic
 op
-set high = "$&v(supply)"
+set high = "$&v(logic)"
 setplot const
 let centre = vector(64)
 let code = 0
