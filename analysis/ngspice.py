@@ -1,3 +1,4 @@
+import math
 import os
 import re
 import subprocess
@@ -110,3 +111,43 @@ def read_table(path, columns):
             raise SimulationError(f"{path.name} lacks column {column}")
         table[column] = data[:, names.index(column)]
     return table
+
+
+# a device's total line: a kit MOS or rppd inside a subcircuit, or a bench element at the top
+NOISE_TOTAL = re.compile(r"^onoise_total_(?:n\.(?P<path>\S+)\.n(?:sg13_(?:hv|lv)_[np]mos|r1)|(?P<top>[a-z][a-z0-9]*))"
+                         r"\s*=\s*(?P<value>\S+)\s*$")
+NOISE_SUM = re.compile(r"^(?P<kind>[io])noise_total\s*=\s*(?P<value>\S+)\s*$")
+
+
+def noise_split(log, tolerance=0.02):
+    """Output noise of each device from 'print all' of an integrated noise plot, with the two totals.
+
+    The devices' squares must add up to the output total within tolerance, so a lost or unparsed line fails.
+    """
+    devices = {}
+    totals = {}
+    for line in log.splitlines():
+        try:
+            match = NOISE_SUM.match(line)
+            if match:
+                if match.group("kind") in totals:
+                    raise SimulationError(f"noise total printed twice: {line.strip()}")
+                totals[match.group("kind")] = float(match.group("value"))
+                continue
+            match = NOISE_TOTAL.match(line)
+            if match:
+                name = match.group("path") or match.group("top")
+                if name in devices:
+                    raise SimulationError(f"noise of {name} printed twice")
+                devices[name] = float(match.group("value"))
+        except ValueError as error:
+            raise SimulationError(f"unparsed noise line: {line.strip()}") from error
+    if set(totals) != {"i", "o"} or not devices:
+        raise SimulationError("no integrated noise totals in the log")
+    output = totals["o"]
+    if not output > 0 or not totals["i"] > 0:
+        raise SimulationError("integrated noise total is not positive")
+    square_sum = sum(value * value for value in devices.values())
+    if abs(math.sqrt(square_sum) / output - 1) > tolerance:
+        raise SimulationError(f"device noise adds to {math.sqrt(square_sum):.4g} against a total of {output:.4g}")
+    return devices, output, totals["i"]

@@ -26,6 +26,10 @@ RESET_RELEASE = 2e-6
 ECHO_START = RESET_RELEASE + 8.1e-6
 SETTLE_PERIODS = 3
 THD_PERIODS = 6
+NOISE_BAND = (4.99e6, 5.01e6)
+# the resistors of the core and the bench: R1, R2, Rz, Rs1, the transducer's Rs and the supply and vcm feeds
+NOISE_BLOCKS = (("xafe.xcore.xtransconductor.", "ota"), ("xafe.xcore.xconveyor.", "dvcc"),
+                ("xafe.xcore.xr", "resistors"), ("r", "resistors"))
 STOP = ECHO_START + (SETTLE_PERIODS + THD_PERIODS) / ECHO_HZ + 5e-9
 
 LOGIC_PORTS = ("clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done track"
@@ -68,10 +72,11 @@ Xlogic {LOGIC_PORTS} logic
 """
 
 
-def static_logic(code):
+def static_logic(code, calibrating=False):
     # the logic's own inverter pairs and wire estimates, in its order, each pair fed from a fixed level
     levels = {name: (code >> (5 - k)) & 1 for k, name in enumerate(CODE_BITS)}
-    levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=0, latch_en=0, done=1, track=0)
+    levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=int(calibrating), latch_en=0, done=int(not calibrating),
+                  track=0)
     names = ("track", "done", "latch_en", "inj_en", "pol", "ph2", "ph1", "ph0") + CODE_BITS
     lines = [f".subckt logic {LOGIC_PORTS[:-2]} vss"]
     for name in names:
@@ -112,10 +117,17 @@ wrdata transient.txt {saved}
 """
 
 
-def small_signal_deck(code):
+def small_signal_deck(code, calibrating=False, noise=False):
+    # While the tone runs, inj_en also shorts Rz. The injector's bias line is held at 0 V here, so the
+    # enabled injector carries no current into node A and only the switch changes.
+    quiet = "Vquiet xafe.iinj 0 0" if calibrating else ""
+    band = f"""noise v(bp) Iecho lin 3 {NOISE_BAND[0]} {NOISE_BAND[1]} 1
+setplot noise2
+print all""" if noise else ""
     return f"""frontend small signal at code {code}
 {ngspice.header()}
-{bench(static_logic(code), ramp=False)}
+{bench(static_logic(code, calibrating), ramp=False)}
+{quiet}
 * The latch reference holds bp's level from the end of reset on a capacitor, which has no DC path of its
 * own here. A high resistance to vcm puts it there, and the preamplifier stays balanced as in the transient.
 Rheld xafe.reference vcm 1G
@@ -128,9 +140,7 @@ ac dec 400 1e6 40e6
 let response_real = real(v(bp))
 let response_imag = imag(v(bp))
 wrdata ac.txt response_real response_imag
-noise v(bp) Iecho dec 40 1e6 40e6
-setplot noise1
-wrdata noise.txt inoise_spectrum
+{band}
 .endc
 .end
 """
@@ -192,20 +202,51 @@ def transient(folder, vdd, vddd):
     return results
 
 
-def small_signal(folder, code, name):
-    ngspice.run(small_signal_deck(code), folder, name, timeout=900)
+def small_signal(folder, code, name, calibrating=False, noise=False):
+    log = ngspice.run(small_signal_deck(code, calibrating, noise), folder, name, timeout=900)
     ac = ngspice.read_table(folder / "ac.txt", ["frequency", "response_real", "response_imag"])
+    (folder / "ac.txt").rename(folder / f"{name}_ac.txt")
     freq = ac["frequency"]
     response = ac["response_real"] + 1j * ac["response_imag"]
     centre = measure.zero_phase_frequency(freq, response)
     peak, low, high = measure.passband(freq, response)
-    noise = ngspice.read_table(folder / "noise.txt", ["frequency", "inoise_spectrum"])
-    density = math.exp(np.interp(math.log(ECHO_HZ), np.log(noise["frequency"]),
-                                 np.log(noise["inoise_spectrum"])))
-    for path in ("ac.txt", "noise.txt"):
-        (folder / path).rename(folder / f"{name}_{path}")
-    return {"centre_mhz": centre / 1e6, "peak_mhz": peak / 1e6, "q": measure.quality_factor(centre, low, high),
-            "low_mhz": low / 1e6, "high_mhz": high / 1e6, "noise_pa": density * 1e12}
+    results = {"centre_mhz": centre / 1e6, "peak_mhz": peak / 1e6, "q": measure.quality_factor(centre, low, high),
+               "low_mhz": low / 1e6, "high_mhz": high / 1e6}
+    if noise:
+        results.update(noise_split(log))
+    return results
+
+
+def block(device):
+    for prefix, name in NOISE_BLOCKS:
+        if device.startswith(prefix):
+            return name
+    return "other"
+
+
+def label(device):
+    for prefix, name in NOISE_BLOCKS:
+        if device.startswith(prefix) and name in ("ota", "dvcc"):
+            device = name + device[len(prefix) - 1:]
+            break
+    parts = [part[1:] if part.startswith("x") else part for part in device.split(".") if part != "xafe"]
+    return "_".join(parts)
+
+
+def noise_split(log):
+    """Input-referred noise density in all, by block and for the largest devices, in pA/rtHz."""
+    devices, output, total = ngspice.noise_split(log)
+    width = math.sqrt(NOISE_BAND[1] - NOISE_BAND[0])
+    scale = total / output / width * 1e12
+    results = {"noise_pa": total / width * 1e12}
+    squares = {}
+    for device, value in devices.items():
+        squares[block(device)] = squares.get(block(device), 0.0) + value * value
+    for name in ("ota", "dvcc", "resistors", "other"):
+        results[f"noise_{name}_pa"] = math.sqrt(squares.get(name, 0.0)) * scale
+    for device, value in sorted(devices.items(), key=lambda item: -item[1])[:5]:
+        results[f"noise_device_{label(device)}_pa"] = value * scale
+    return results
 
 
 def main():
@@ -216,9 +257,13 @@ def main():
     if not COSIM.exists():
         raise ngspice.SimulationError(f"{COSIM} is missing: run make cosim first")
     results = transient(folder, vdd, vddd)
-    calibrated = small_signal(folder, results["code"], "calibrated")
+    calibrated = small_signal(folder, results["code"], "calibrated", noise=True)
+    shorted = small_signal(folder, results["code"], "shorted", calibrating=True)
     nominal = small_signal(folder, NOMINAL_CODE, "nominal")
     results.update(calibrated)
+    results["shorted_centre_mhz"] = shorted["centre_mhz"]
+    results["shorted_peak_mhz"] = shorted["peak_mhz"]
+    results["shorted_q"] = shorted["q"]
     results["precal_mhz"] = nominal["centre_mhz"]
     results["precal_error_pct"] = (nominal["centre_mhz"] / 5.0 - 1) * 100
     results["centre_error_pct"] = (calibrated["centre_mhz"] / 5.0 - 1) * 100
