@@ -3,7 +3,7 @@ PYTHON ?= python3
 
 COSIM := build/cosim/tune_cosim.so
 
-.PHONY: build test cosim logic frontend signoff clean
+.PHONY: build test cosim logic frontend crossings signoff clean
 
 build: cosim
 
@@ -29,6 +29,19 @@ logic:
 # the main job: calibration and echo at the typical corner
 frontend: cosim
 	signoff sim signoff/frontend.toml frontend --corner typical --samples 0
+
+# each block's shortest bench, and the whole front end, once at each crossing of the ranges
+CROSSINGS := slow_fast_passives fast_slow_passives fast_hot_low_supply
+CROSSING_BENCHES := dvcc trim timing offset frontend
+
+crossings: cosim
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
+		signoff sim benches/crossings.toml $$bench --corner $$corner --samples 0 \
+			> build/crossings/$$bench.$$corner.log 2>&1 || { echo "$$bench failed at $$corner"; status=1; }; \
+		grep -h -E "^(row |$$bench )" build/crossings/$$bench.$$corner.log || true; \
+	done; done; exit $$status
 
 signoff: cosim
 	signoff run signoff/frontend.toml
