@@ -17,7 +17,8 @@ Rreference reference 0 10meg
 
 Xbias reference nbias idac iinj ilat vdd 0 bias
 Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
-Xcore in lp bp hp vcm nbias tail vdd 0 core
+* cal low: Rz in circuit, as after calibration
+Xcore in lp bp hp vcm nbias tail 0 vdd 0 core
 
 * injector and latch reference diodes
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u

@@ -1,6 +1,6 @@
 trim of the filter centre over the dac codes
 * The whole analog top sits here with its logic lines held, so bp and node A carry the latch preamplifier,
-* the hold, the idle injector and the wire estimates of the afe.
+* the hold, the injector with its bias held off, and the wire estimates of the afe.
 .include $ROOT/cells/afe.spice
 
 * supplies
@@ -15,13 +15,19 @@ Rcommon common vcm 20
 Breference 0 reference I=10u*(temper+273.15)/300.15
 Rreference reference 0 10meg
 
-Xafe in bp lp hp vcm reference code5 code4 code3 code2 code1 code0 idle idle idle idle idle idle idle decision
+Xafe in bp lp hp vcm reference code5 code4 code3 code2 code1 code0 idle idle idle idle logic idle idle decision
 + vdd vddd 0 afe
 
-* idle logic lines and the held reference
-* The hold has no DC path of its own with track low, so a high resistance puts the reference on vcm.
+* logic lines as during the search and the held reference
+* inj_en is high, so Rz is shorted as the search sees it. The injector's bias line is held at 0 V, so the
+* enabled injector carries no current into node A.
+* The hold has no DC path of its own with track low, so a high resistance puts the reference on vcm, and
+* the latch's second stage inputs go to their storage level the same way.
 Vidle idle 0 0
+Vquiet xafe.iinj 0 0
 Rheld xafe.reference vcm 1G
+Rstored_p xafe.xlatch.sp xafe.xlatch.level 1G
+Rstored_n xafe.xlatch.sn xafe.xlatch.level 1G
 
 * transducer and load
 Iecho vcm in dc 0 ac 1

@@ -3,7 +3,7 @@
 
 * bias and filter
 Xbias iref nbias idac iinj ilat vdd vss bias
-Xcore in lp bp hp vcm nbias tail vdd vss core
+Xcore in lp bp hp vcm nbias tail inject vdd vss core
 Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd vss dac
 
 * code lines
@@ -28,7 +28,7 @@ Xshiftr track tracking vddd vdd vss shifter
 Xinjector phase_a phase_b phase_c polarity inject iinj in vdd vss injector
 * The latch compares bp with its own level held at the end of reset, which takes out the DC offset of bp.
 Xhold bp tracking reference vcm vdd vss hold
-Xlatch bp reference phase_b strobe_enable ilat decided vdd vss latch
+Xlatch bp reference phase_b strobe_enable tracking ilat decided vdd vss latch
 Xshiftd decided decision vddd vdd vss shifter_down
 
 * wire estimates

@@ -1,41 +1,28 @@
 .subckt ota in ref op on tail vdd vss
-* input pair, 115 um2 each for offset
-Xinput drain_in in tail vss sg13_hv_nmos w=24u l=4.8u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u ; W/L 5 as in the first cut, centre 5.1 MHz at code 22, typical
-Xreference drain_ref ref tail vss sg13_hv_nmos w=24u l=4.8u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
-* pmos loads
-XRload_in vdd load_in vss rppd w=4u l=50.4u b=0 ; 3.3 kOhm, 0.14 V at 42.5 uA, wide for matching
-Xload_in drain_in drain_in load_in vdd sg13_hv_pmos w=40u l=0.8u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u ; W/L 50 keeps the copies out of triode at 98 uA at slow_hot, 32 um2 for matching
-XRload_ref vdd load_ref vss rppd w=4u l=50.4u b=0
-Xload_ref drain_ref drain_ref load_ref vdd sg13_hv_pmos w=40u l=0.8u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u
-* pmos copies
-XRsource_op vdd source_op vss rppd w=4u l=50.4u b=0
-Xsource_op op drain_in source_op vdd sg13_hv_pmos w=40u l=0.8u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u
-XRsource_on vdd source_on vss rppd w=4u l=50.4u b=0
-Xsource_on on drain_ref source_on vdd sg13_hv_pmos w=40u l=0.8u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u
-XRcopy_in vdd copy_in vss rppd w=4u l=50.4u b=0
-Xcopy_in level_in drain_in copy_in vdd sg13_hv_pmos w=40u l=0.8u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u
-XRcopy_ref vdd copy_ref vss rppd w=4u l=50.4u b=0
-Xcopy_ref level_ref drain_ref copy_ref vdd sg13_hv_pmos w=40u l=0.8u ng=1 ad=11.6p as=11.6p pd=80.58u ps=80.58u
-* level shift
-* The copies into the nmos mirrors would otherwise see about 0.7 V more drain voltage than those into op and
-* on, which left a 2.6 uA error at op and 13 mV of systematic offset at bp. A pmos follower from the cascode
-* source puts their drains near vcm, like op and on. Each sits in its own well.
-Xlevel_in diode_in middle_in level_in level_in sg13_hv_pmos w=5u l=0.4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u ; 5 um leaves level_in within 0.1 V of vcm at code 22
-Xlevel_ref diode_ref middle_ref level_ref level_ref sg13_hv_pmos w=5u l=0.4u ng=1 ad=1.45p as=1.45p pd=10.58u ps=10.58u
-* nmos sinks, wide-swing cascoded
-Xdiode_in middle_in diode_in foot_in vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u ; 22 um2 for matching, and a gate low enough at slow_hot to leave the cascode room
-XRfoot_in foot_in vss vss rppd w=4u l=72u b=0 ; 4.7 kOhm, 0.2 V at 42.5 uA
-Xsink_on middle_on diode_in sink_on vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
-XRsink_on sink_on vss vss rppd w=4u l=72u b=0
-Xdiode_ref middle_ref diode_ref foot_ref vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
-XRfoot_ref foot_ref vss vss rppd w=4u l=72u b=0
-Xsink_op middle_op diode_ref sink_op vss sg13_hv_nmos w=24u l=0.9u ng=1 ad=6.96p as=6.96p pd=48.58u ps=48.58u
-XRsink_op sink_op vss vss rppd w=4u l=72u b=0
-* cascodes on ref, which the core holds at vcm, so every sink drain sits one gate voltage below vcm
-Xcascode_in diode_in ref middle_in vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u ; 4 um left the sinks in triode at the top codes at slow_hot
-Xcascode_on on ref middle_on vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
-Xcascode_ref diode_ref ref middle_ref vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
-Xcascode_op op ref middle_op vss sg13_hv_nmos w=12u l=0.45u ng=1 ad=3.48p as=3.48p pd=24.58u ps=24.58u
+* four devices on one tail
+* The sensing pair drives the pmos mirrors, and the output pair sinks straight from op and on, so each output
+* sees one pmos mirror and no nmos mirror. O+ is the copy of the in side less the ref output device, O- the
+* copy of the ref side less the in output device.
+Xsense_in drain_in in tail vss sg13_hv_nmos w=29.4u l=3.92u ng=1 ad=8.526p as=8.526p pd=59.38u ps=59.38u ; W/L 7.5 keeps gm rising with current at the top codes, 115 um2 for offset
+Xsense_ref drain_ref ref tail vss sg13_hv_nmos w=29.4u l=3.92u ng=1 ad=8.526p as=8.526p pd=59.38u ps=59.38u
+Xoutput_in drain_on in tail vss sg13_hv_nmos w=29.4u l=3.92u ng=1 ad=8.526p as=8.526p pd=59.38u ps=59.38u
+Xoutput_ref drain_op ref tail vss sg13_hv_nmos w=29.4u l=3.92u ng=1 ad=8.526p as=8.526p pd=59.38u ps=59.38u
+* drain level of the output pair
+* Each gate sits one pmos gate voltage above the sensing drain that feeds the same output, so the output
+* device's drain follows that sensing drain. With op and on at vcm and the sensing drains 0.8 V lower at the
+* top codes at slow_hot, the two would otherwise differ by 1.5 % and move bp by 5.6 mV from code 22 to 63. At
+* the low codes the sensing drains sit above vcm and these devices leave saturation, as intended.
+Xlevel_on on foot_ref drain_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 4 um balances the copy's own drain error, bp within 0.7 mV from code 22 to 63 at the slow corners
+Xlevel_op op foot_in drain_op vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
+* pmos mirrors
+XRload_in vdd foot_in vss rppd w=4u l=100u b=0 ; 6.5 kOhm, 0.24 V at 37 uA and 0.6 V at code 63 at slow_hot, wide for matching
+Xload_in drain_in drain_in foot_in vdd sg13_hv_pmos w=60u l=0.6u ng=1 ad=17.4p as=17.4p pd=120.6u ps=120.6u ; W/L 100 leaves the sensing pair 0.3 V of margin at code 63 at slow_hot
+XRload_ref vdd foot_ref vss rppd w=4u l=100u b=0
+Xload_ref drain_ref drain_ref foot_ref vdd sg13_hv_pmos w=60u l=0.6u ng=1 ad=17.4p as=17.4p pd=120.6u ps=120.6u
+XRsource_op vdd foot_op vss rppd w=4u l=100u b=0
+Xsource_op op drain_in foot_op vdd sg13_hv_pmos w=60u l=0.6u ng=1 ad=17.4p as=17.4p pd=120.6u ps=120.6u
+XRsource_on vdd foot_on vss rppd w=4u l=100u b=0
+Xsource_on on drain_ref foot_on vdd sg13_hv_pmos w=60u l=0.6u ng=1 ad=17.4p as=17.4p pd=120.6u ps=120.6u
 * wire estimates
 Cwire_in in vss 10f
 Cwire_op op vss 10f
