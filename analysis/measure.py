@@ -164,3 +164,18 @@ def bisect(flips, early, late, tolerance, steps=40):
         else:
             early = middle
     raise MeasureError("bisection did not converge")
+
+
+def strobe_timing(injector, aperture):
+    """Strobe delay and skew from the injector delay and the latch aperture, both from the phase b edge.
+
+    The delay adds magnitudes, so an early latch instant does not hide a late tone, and the skew is the
+    latch instant less the tone's zero crossing."""
+    try:
+        injector = float(injector)
+        aperture = float(aperture)
+    except (TypeError, ValueError) as error:
+        raise MeasureError(f"strobe timing needs two numbers: {error}") from error
+    if not (math.isfinite(injector) and math.isfinite(aperture)):
+        raise MeasureError("strobe timing from a nan or an infinity")
+    return abs(injector) + abs(aperture), aperture - injector

@@ -90,7 +90,7 @@ def static_logic(code, calibrating=False):
 
 def transient_deck():
     saved = " ".join(["v(bp)", "v(hp)", "v(vcm)", "v(done)", "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
-                      "i(vlogic)"] + [f"v({bit})" for bit in CODE_BITS])
+                      "i(vlogic)", "v(xafe.xlatch.clk)"] + [f"v({bit})" for bit in CODE_BITS])
     return f"""frontend calibration and echo
 {ngspice.header()}
 .include {ROOT}/benches/lib/logic.spice
@@ -108,7 +108,7 @@ Rreset reset_source rst_n 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 save {saved}
 tran 0.1n {STOP} 0 1n
 wrdata transient.txt {saved}
@@ -131,11 +131,15 @@ print all""" if noise else ""
 * The latch reference holds bp's level from the end of reset on a capacitor, which has no DC path of its
 * own here. A high resistance to vcm puts it there, and the preamplifier stays balanced as in the transient.
 Rheld xafe.reference vcm 1G
+* The latch's second stage holds its inputs on capacitors with track low, so they get the same treatment,
+* to the storage level that reset leaves them at.
+Rstored_p xafe.xlatch.sp xafe.xlatch.level 1G
+Rstored_n xafe.xlatch.sn xafe.xlatch.level 1G
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=8
+option numdgt=12
 ac dec 400 1e6 40e6
 let response_real = real(v(bp))
 let response_imag = imag(v(bp))
@@ -164,7 +168,8 @@ def transient(folder, vdd, vddd):
     ngspice.run(transient_deck(), folder, "transient", timeout=1800)
     table = ngspice.read_table(folder / "transient.txt", ["time", "v(bp)", "v(hp)", "v(vcm)", "v(done)",
                                                           "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
-                                                          "i(vlogic)"] + [f"v({bit})" for bit in CODE_BITS])
+                                                          "i(vlogic)", "v(xafe.xlatch.clk)"]
+                              + [f"v({bit})" for bit in CODE_BITS])
     t = table["time"]
     done = measure.crossings(t, table["v(done)"], vddd / 2)
     if done.size == 0 or done[0] > ECHO_START:
@@ -198,7 +203,11 @@ def transient(folder, vdd, vddd):
     # a balance ends the search early, so only one bit's six decisions are certain
     if strobes.size < 6:
         raise measure.MeasureError(f"only {strobes.size} strobes seen during calibration")
-    results["kickback_mv"] = kickback(t, bp, strobes) * 1e3
+    # The strongarm fires several ns after phase b, behind the preamplifier's delay, so the step is taken
+    # across its own clock edge.
+    fired = measure.crossings(t, table["v(xafe.xlatch.clk)"], vdd / 2)
+    fired = fired[(fired > strobes[0]) & (fired < t_done)]
+    results["kickback_mv"] = kickback(t, bp, fired) * 1e3
     return results
 
 

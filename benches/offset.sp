@@ -19,7 +19,7 @@ Rreference reference 0 10meg
 
 Xbias reference nbias idac iinj ilat vdd 0 bias
 Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
-Xcore in lp bp hp vcm nbias tail vdd 0 core
+Xcore in lp bp hp vcm nbias tail 0 vdd 0 core
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * reference held at the nominal code, as at the end of reset
@@ -28,11 +28,11 @@ Rtrack track_source tracking 50
 Xhold bp tracking held vcm vdd 0 hold
 
 * latch strobed at the tone rate
-* The probe carries no current, so it moves the latch input without moving bp. It ramps by 0.5 mV a
+* The probe carries no current, so it moves the latch input without moving bp. It ramps by 0.15 mV a
 * strobe from 2.5 us, and the decision flips where it cancels what is left of the offset of bp after
-* the hold, with that of the whole latch.
-Vprobe bp probe PWL(0 0 2.5u 0 2.5001u -20m 18.6u 20m)
-Xlatch probe held strobe enable ilat decided vdd 0 latch
+* the hold, with that of the whole latch after its own offset storage.
+Vprobe bp probe PWL(0 0 2.5u 0 2.5001u -6m 18.6u 6m)
+Xlatch probe held strobe enable tracking ilat decided vdd 0 latch
 Vstrobe strobe_source 0 PULSE(0 {vdd} 100n 0.5n 0.5n 99.5n 200n)
 Rstrobe strobe_source strobe 50
 Venable enable_source 0 PWL(0 0 1.925u 0 1.9252u {vdd})
@@ -67,11 +67,11 @@ let flip = 0
 meas tran flip when v(decided)=1.5 cross=1 td=2.75u
 set flip = "$&flip"
 if $flip le 0
-  echo "the decision did not flip within 20 mV"
+  echo "the decision did not flip within 6 mV"
   quit 1
 end
 * the flip follows the strobe at which the ramp crossed the offset, half a step back on average
-let offset_mv = 1000 * (-20m + 40m * ($flip - 2.5u) / 16.1u) - 0.25
+let offset_mv = 1000 * (-6m + 12m * ($flip - 2.5u) / 16.1u) - 0.075
 echo "offset_mv = $&offset_mv"
 quit 0
 .endc

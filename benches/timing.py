@@ -13,8 +13,12 @@ PERIOD = 200e-9
 CLOCK = 25e-9
 EDGE = 60e-9
 TONE_EDGE = 2
-STEP = 3e-3
-SETTLE = 3e-9
+RAMP_SPAN = 60e-3
+RAMP_SLOPE = 2e6
+# the strongarm fires behind the preamplifier, 8 to 10 ns after phase b
+SETTLE = 20e-9
+TRACK_END = 20e-9
+RELEASE = 25e-9
 ORDER = ("a", "b", "c")
 
 # phase a lags phase b by one clock and phase c leads it by one
@@ -46,8 +50,10 @@ Cnode node_a vcm 1.3p
 Xinjector phase_a phase_b phase_c {polarity} vdd iinj out vdd 0 injector
 
 * latch and decision
+* track is high at the start, as in reset, so the latch stores its offset with inp on vcm
+Vtrack tracking 0 PWL(0 {{vdd}} {track_end} {{vdd}} {track_fall} 0)
 {source}
-Xlatch inp vcm phase_b vdd ilat decided vdd 0 latch
+Xlatch inp vcm phase_b vdd tracking ilat decided vdd 0 latch
 Xdecision decided decision vddd vdd 0 shifter_down
 """
 
@@ -60,14 +66,19 @@ Xsecond_{name} logic_{name} buffer_{name} vddd 0 sg13g2_inv_1
 Xshift_{name} logic_{name} phase_{name} vddd vdd 0 shifter
 """
 
-# bp seen from the latch: the filter's 4.8 kOhm with 7.3 pF to vcm, sitting a little off vcm so the decision is known
-BANDPASS = """Voffset bp_offset vcm {offset}
+# bp seen from the latch: the filter's 4.8 kOhm with 7.3 pF to vcm, moved a little off vcm after the latch has
+# stored its offset, so the decision is known
+BANDPASS = """Voffset bp_offset vcm PWL(0 0 {release} 0 {moved} {offset})
 Rbandpass bp_offset inp 4.8k
 Cbandpass inp vcm 7.3p
 """
 
-STEP_SOURCE = """Vstep step 0 PWL(0 {low} {start} {low} {stop} {high})
-Rstep step inp 20
+# a ramp through vcm with the slope of the tone at bp's zero crossing, about 70 mV at 5 MHz
+# The preamplifier delays a ramp by its time constant but a step by only 0.69 of it, so a step would put the
+# latch instant of the real tone about 0.3 time constants early. The ramp starts 30 ns before its crossing,
+# several time constants of the two stages, so the preamplifier has reached the steady delay that the tone sees.
+RAMP_SOURCE = """Vramp ramp 0 PWL(0 1.8 {release} 1.8 {moved} {low} {start} {low} {stop} {high})
+Rramp ramp inp 20
 """
 
 # the trapezoidal rule leaves a slow false current on the steering nodes with these models
@@ -94,7 +105,8 @@ def deck(polarity, source, stop, step):
     phases = "".join(PHASE.format(name=name, delay=f"{EDGE + OFFSET[name]:.6g}", high=f"{PERIOD / 2:.6g}",
                                   period=f"{PERIOD:.6g}") for name in ORDER)
     vectors = "v(logic_b) v(phase_b) i(vtone) v(inp) v(vcm) v(decided) v(vdd) v(vddd)"
-    body = STIMULUS.format(cells=cells, phases=phases, polarity="vdd" if polarity else "0", source=source)
+    body = STIMULUS.format(cells=cells, phases=phases, polarity="vdd" if polarity else "0", source=source,
+                           track_end=f"{TRACK_END:.6g}", track_fall=f"{TRACK_END + 0.1e-9:.6g}")
     return ("* timing bench\n" + ngspice.header() + body
             + CONTROL.format(step=f"{step:.6g}", stop=f"{stop:.6g}", table="timing.txt", vectors=vectors))
 
@@ -137,7 +149,8 @@ def tone(folder, polarity):
     stop = edges[TONE_EDGE] + PERIOD + 10e-9
     name = f"tone_{polarity}"
     offset = -2e-3 if polarity else 2e-3
-    ngspice.run(deck(polarity, BANDPASS.format(offset=offset), stop, 50e-12), folder, name)
+    source = BANDPASS.format(offset=offset, release=f"{RELEASE:.6g}", moved=f"{RELEASE + 1e-9:.6g}")
+    ngspice.run(deck(polarity, source, stop, 50e-12), folder, name)
     table = load(folder)
     os.replace(Path(folder) / "timing.txt", Path(folder) / f"{name}.txt")
     t = table["time"]
@@ -157,7 +170,7 @@ def tone(folder, polarity):
     crossing, amplitude = tone_crossing(t, current, PERIOD, edge)
 
     # kickback at inp
-    kick = measure.peak_to_peak(t, table["v(inp)"] - table["v(vcm)"], edge - 0.5e-9, edge + 2e-9)
+    kick = measure.peak_to_peak(t, table["v(inp)"] - table["v(vcm)"], edge - 0.5e-9, edge + SETTLE)
 
     # the decision must follow the sign of the offset
     after = t >= edge + SETTLE
@@ -179,14 +192,16 @@ def tone(folder, polarity):
 
 
 def aperture(folder):
-    """Latch instant after the first phase b edge, by bisection on the time of a small step at inp."""
+    """Latch instant after the first phase b edge, by bisection on the time at which a ramp at inp crosses vcm."""
     runs = []
 
-    def decide(start):
-        source = STEP_SOURCE.format(low=f"{1.8 - STEP:.6g}", high=f"{1.8 + STEP:.6g}", start=f"{start:.6g}",
-                                    stop=f"{start + 10e-12:.6g}")
+    def decide(crossing):
+        ramp = RAMP_SPAN / RAMP_SLOPE
+        source = RAMP_SOURCE.format(low=f"{1.8 - RAMP_SPAN:.6g}", high=f"{1.8 + RAMP_SPAN:.6g}",
+                                    start=f"{crossing - ramp:.6g}", stop=f"{crossing + ramp:.6g}",
+                                    release=f"{RELEASE:.6g}", moved=f"{RELEASE + 1e-9:.6g}")
         name = f"aperture_{len(runs)}"
-        ngspice.run(deck(0, source, EDGE + 5e-9, 10e-12), folder, name)
+        ngspice.run(deck(0, source, EDGE + SETTLE, 10e-12), folder, name)
         table = load(folder)
         t = table["time"]
         vdd = float(np.median(table["v(vdd)"]))
@@ -197,7 +212,7 @@ def aperture(folder):
         runs.append(edge)
         return edge, final > vdd / 2
 
-    # a step after the end of the run leaves inp below vcm
+    # a ramp after the end of the run leaves inp below vcm
     edge, decided = decide(EDGE + 1e-6)
     if decided:
         raise BenchError("latch decided 1 with inp below vcm")
@@ -220,13 +235,14 @@ def main():
     _, latch = aperture(folder)
 
     injector = 0.5 * (positive["injector"] + negative["injector"])
+    delay, skew = measure.strobe_timing(injector, latch)
     values = {
-        "delay_ns": (injector + latch) * 1e9,
+        "delay_ns": delay * 1e9,
+        "skew_ns": skew * 1e9,
         "injector_ns": injector * 1e9,
         "injector_positive_ns": positive["injector"] * 1e9,
         "injector_negative_ns": negative["injector"] * 1e9,
         "aperture_ns": latch * 1e9,
-        "skew_ns": (latch - injector) * 1e9,
         "rise_ns": positive["rise"] * 1e9,
         "fall_ns": positive["fall"] * 1e9,
         "tone_ua": positive["amplitude"] * 1e6,

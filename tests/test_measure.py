@@ -151,3 +151,24 @@ def test_crossings_reject_garbled_input():
         measure.crossings(t[::-1], t, 0.5)
     with pytest.raises(MeasureError):
         measure.crossings(t, np.where(t > 0.5, np.nan, 0.0), 0.5)
+
+
+def test_strobe_timing_known_answer():
+    delay, skew = measure.strobe_timing(0.24e-9, 0.13e-9)
+    assert delay == pytest.approx(0.37e-9)
+    assert skew == pytest.approx(-0.11e-9)
+
+
+def test_strobe_timing_adds_magnitudes_of_either_sign():
+    delay, skew = measure.strobe_timing(0.30e-9, -0.05e-9)
+    assert delay == pytest.approx(0.35e-9)
+    assert skew == pytest.approx(-0.35e-9)
+    delay, skew = measure.strobe_timing(-0.10e-9, 0.20e-9)
+    assert delay == pytest.approx(0.30e-9)
+    assert skew == pytest.approx(0.30e-9)
+
+
+def test_strobe_timing_rejects_garbled_input():
+    for injector, aperture in ((float("nan"), 0.1e-9), (0.2e-9, float("inf")), ("0.2n", 0.1e-9), (None, 0.1e-9)):
+        with pytest.raises(MeasureError):
+            measure.strobe_timing(injector, aperture)
