@@ -120,11 +120,94 @@ Cases from the second review
      - Still open. The project row ``peak`` holds the gain peak to 4 % of 5.0 MHz and is listed as
        pending.
 
-Changes after the review
-------------------------
+Findings on the first cut
+-------------------------
 
-The hold of the latch reference (``cells/hold.spice`` and the ``track`` output of the logic) was added to
-the architecture after both reviews, to close the second review's first case. It has not had a review of its
-own, and that review is listed as pending. Its known hazards are the charge that the switch injects into the
-held level when it opens, and the droop of the 2 pF capacitor over the 10 us of a calibration, which the
-offset bench includes from the opening of the switch to the last strobe.
+The first cut, run whole at the four corners, was then read device by device, and the amended plan with the
+latch reference hold was read in a further round, which was the hold's own review. That round found the hold's
+droop over the search, the strobe's kickback at the sampling instant and the charge on the reference node at
+each precharge sound. Findings DR10 to DR16 come from the first cut's runs, DR17 to DR21 from the further
+round.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR10
+     - The noise budget left out most devices. 10.18 pA/rtHz at typical and 10.81 at slow_hot, against 8.
+       The ota's mirrors and their 0.14 V degeneration gave 6.3, the dvcc's X and Z output devices 4.1.
+     - blocker
+     - The ota splits its pair into a sensing pair with one degenerated pmos mirror for each output and an output pair that sinks from O+ and O- directly. The dvcc's pairs are W/L 96 with cascodes, and its X and Z outputs and mirror are degenerated.
+     - The noise row at every corner, 6.28 to 7.20 pA/rtHz (frontend, single-corner runs, schematic). The frontend bench prints the split by block and the five largest devices.
+   * - DR11
+     - The gain peak is not on the centre. Zero phase at 5.0 MHz, gain peak 5.40 to 5.86 MHz over the
+       corners, because node A's capacitance tilts the response.
+     - blocker
+     - Rz of 1.1 kOhm in series with C2, which leaves X loaded by R2 alone.
+     - The project row peak at every corner, 5.11 to 5.16 MHz with the centre at 5.02 to 5.07 MHz (frontend, single-corner runs, schematic). The peak against Cs is not plotted yet, as the datasheet is not written.
+   * - DR12
+     - Q follows R1 C1 after calibration and has no room left, 1.399 at fast_cold against 1.4 and 0.78 at
+       the slow corners.
+     - major
+     - Rs1 is left out, since Rz lowers Q. Q sits at 0.976 at typical.
+     - The q row at every corner, 0.771 to 1.245 (frontend, single-corner runs, schematic). Q at the crossings is recorded in the crossings document.
+   * - DR13
+     - A balance ends searches high. Every search of the first cut ended on a balance about 1 % high, and
+       the latch offset reached 3.6 mV at slow_hot against 2 mV.
+     - major
+     - The latch preamplifier stores its own offset while the hold tracks, in a second stage behind coupling capacitors.
+     - The offset rows at typical (1.3 mV) and at the slow corners (0.7 mV), with eight samples each, and the centre under mismatch at typical and slow_hot with the stretch row of 4.9 to 5.1 MHz. The offset row is missed at slow_cold (1.09 mV) and listed as pending.
+   * - DR14
+     - The trim deck was lighter than the afe. Code 63 gave 5.15 MHz at slow_hot there and about 5.04 MHz
+       in the afe, and some slow_hot mismatch samples calibrated to code 63.
+     - major
+     - The trim deck holds the whole afe, with inj_en high so that Rz is shorted as in the search. I0 is re-centred at 76 uA for the ota's four devices.
+     - dac_range_low and dac_range_high at every corner. Code 63 gives 5.212 MHz at slow_hot and code 0 gives 4.830 MHz at fast_cold, 2.4 % beyond each row (trim, single-corner runs, schematic).
+   * - DR15
+     - The strobe delay does not track the preamplifier. The aperture was 0.53 ns at slow_hot and
+       -0.04 ns at fast_cold, where the signed sum hid it.
+     - blocker
+     - The strobe is delayed by a replica of the preamplifier's output node, gate capacitance with about a quarter of it mim behind the same rppd, and delay_ns adds the magnitudes of the injector delay and the aperture.
+     - strobe_timing at every corner and the crossings. It is met at typical, slow_hot and fast_cold (0.28 to 0.42 ns) and missed at slow_cold (0.64 ns), which is listed as pending.
+   * - DR16
+     - The dvcc loop gain is taken from the closed loop. A loop broken at the follower's feedback gate gave
+       64 degrees at typical against the bench's 58.
+     - minor
+     - None. The bench's figure is the more careful one and stands.
+     - dvcc_stability at every corner, run again after each change to the load of X.
+   * - DR17
+     - With Rz in circuit the staircase's 7th and 9th harmonics reach the strobe at their crests and move
+       the balance by +1.7 % at typical and +3 % at the slow corners.
+     - blocker
+     - A CMOS switch across Rz, driven by inj_en at vdd level, shorts it while the tone runs.
+     - The frontend bench prints the centre at the final code with Rz shorted and open. The open centre lies 0.03 to 0.70 % above the shorted one (frontend, single-corner runs, schematic). The model's harmonic term is not covered yet.
+   * - DR18
+     - Rz lowers Q at every corner and Rs1 can only lower it further, which would put the slow corners at
+       0.61 to 0.65.
+     - blocker
+     - Rz at 1.1 kOhm rather than higher, since the open centre moves further from the shorted one as Rz grows, and Rs1 left out.
+     - The q and peak rows at every corner. Q at the crossings is recorded in the crossings document.
+   * - DR19
+     - The dead zone per millivolt doubles at the slow corners, where 2QA is about 70 mV. The first cut's
+       3.6 mV is a 5 % dead zone there.
+     - major
+     - Offset stored in the preamplifier during reset, and the offset rows set for each corner from 2QA.
+     - The offset rows, and the centre under mismatch at slow_hot.
+   * - DR20
+     - Timing cannot cancel the systematic terms. Cancelling 0.9 % needs 0.42 to 0.76 ns of skew, over the
+       0.5 ns row.
+     - major
+     - No cancellation by timing. The latch instant stays on the tone's zero crossing.
+     - The project row skew, within 0.2 ns at every corner. It is met at typical, slow_hot and fast_cold and missed at slow_cold (+0.47 ns), which is listed as pending.
+   * - DR21
+     - The residue of a polarity swap grows with Q, 0.2 % of A at Q = 1 and 0.57 % at Q = 1.33, with the
+       same sign on decisions 1 and 3.
+     - minor
+     - The model computes the term for each corner, and decisions 3 and 4 move later if it exceeds 0.3 %
+       at fast_cold.
+     - Not covered yet, as the model is not built. Listed as pending with the model.

@@ -28,46 +28,50 @@ code -->| dac        |---------->| core                                  |
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation in the whole `signoff run` of
-`.ci/run` (no block is drawn yet). The value column is the typical corner (tt, 3.3 V, 27 C), and the worst
-column is the worst of the four corners (typical, slow_cold, slow_hot, fast_cold) with the corner named. Rows
-that are not met stand in `signoff/pending` with their best figures.
+Every figure below comes from a transistor-level schematic simulation (no block is drawn yet), from
+single-corner runs of each bench at this state of the design with `signoff sim`. The value column is the typical
+corner (tt, 3.3 V, 27 C), and the worst column is the worst of the four corners (typical, slow_cold, slow_hot,
+fast_cold) with the corner named. The mismatch rows are judged in the whole `signoff run` of `.ci/run` and are
+not copied here. Rows that are not met stand in `signoff/pending` with their best figures.
 
 | figure | limit | typical | worst | run |
 |---|---|---|---|---|
-| centre after calibration | 4.8 to 5.2 MHz | 5.052 MHz | 5.068 MHz, slow_cold | frontend, schematic |
-| centre after calibration, eight mismatch samples | 4.8 to 5.2 MHz | 5.038 to 5.093 MHz | 4.939 to 5.030 MHz, slow_hot | frontend, schematic |
-| centre at code 22, before calibration | reported | 4.991 MHz | 4.222 to 5.916 MHz | frontend, schematic |
-| calibrated code | | 24 | 4 at fast_cold, 60 at both slow corners | frontend, schematic |
-| Q after calibration | 0.7 to 1.4 | 1.011 | 1.399, fast_cold | frontend, schematic |
-| gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.584 MHz | 5.856 MHz, slow_cold (missed) | frontend, schematic |
-| calibration time | at most 10 us | 4.11 us | 7.71 us, fast_cold | frontend, schematic |
-| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 197.2 mV | 145.7 to 295.8 mV | frontend, schematic |
-| THD of that swing | at most 2 % | 0.50 % | 0.69 %, fast_cold | frontend, schematic |
-| supply current after calibration | at most 0.6 mA at typical | 0.516 mA | | frontend, schematic |
-| input-referred noise at 5 MHz | at most 8 pA/rtHz | 10.18 pA/rtHz (missed) | 10.81 pA/rtHz, slow_hot (missed) | frontend, .noise, schematic |
-| largest centre step between codes | at most 1.5 % | 1.167 % | 1.405 %, fast_cold | trim, schematic |
-| centre at code 0 | at most 4.95 MHz | 4.146 MHz | 4.907 MHz, fast_cold | trim, schematic |
-| centre at code 63 | at least 5.05 MHz | 6.164 MHz | 5.147 MHz, slow_hot | trim, schematic |
-| X follower phase margin | at least 45 deg | 58.1 deg | 56.5 deg, slow_hot | dvcc, schematic |
-| latch aperture plus injector delay | at most 0.5 ns | 0.378 ns | 0.703 ns, slow_hot (missed) | timing, schematic |
-| offset at the latch input, code 63 | 2 mV (project row, slow corners) | | 3.61 mV, slow_hot (missed) | offset, schematic |
+| centre after calibration | 4.8 to 5.2 MHz | 5.021 MHz | 5.071 MHz, slow_hot | frontend, schematic |
+| centre with Rz shorted, as the search sees it | reported | 5.008 MHz | 5.036 MHz, slow_hot | frontend, schematic |
+| centre at code 22, before calibration | reported | 5.096 MHz | 4.353 to 5.981 MHz | frontend, schematic |
+| calibrated code | | 20 | 3 at fast_cold, 53 at slow_hot | frontend, schematic |
+| Q after calibration | 0.7 to 1.4 | 0.976 | 0.771 at slow_hot, 1.245 at fast_cold | frontend, schematic |
+| gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.126 MHz | 5.157 MHz, fast_cold | frontend, schematic |
+| calibration time | at most 10 us | 7.71 us | 7.71 us at every corner | frontend, schematic |
+| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 172.2 mV | 126.3 to 242.7 mV | frontend, schematic |
+| THD of that swing | at most 2 % | 0.54 % | 0.89 %, fast_cold | frontend, schematic |
+| supply current after calibration | at most 0.6 mA at typical | 0.416 mA | | frontend, schematic |
+| input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.71 pA/rtHz | 7.20 pA/rtHz, slow_hot | frontend, .noise, schematic |
+| step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.12 mV | 0.15 mV, fast_cold | frontend, schematic |
+| largest centre step between codes | at most 1.5 % | 1.194 % | 1.421 %, fast_cold | trim, schematic |
+| centre at code 0 | at most 4.95 MHz | 4.117 MHz | 4.830 MHz, fast_cold | trim, schematic |
+| centre at code 63 | at least 5.05 MHz | 6.164 MHz | 5.212 MHz, slow_hot | trim, schematic |
+| X follower phase margin | at least 45 deg | 54.7 deg | 54.0 deg, slow_hot | dvcc, schematic |
+| latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.415 ns | 0.637 ns, slow_cold (missed) | timing, schematic |
+| latch instant against the tone's zero crossing | within 0.2 ns (project row) | +0.12 ns | +0.47 ns, slow_cold (missed) | timing, schematic |
+| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.04 to 1.24 mV | 0.04 to 1.09 mV, slow_cold (missed) | offset, schematic |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
 
-The model, the flow of the logic and the layout are not built yet. Their rows are in `signoff/pending`, and the
-findings of the design review are in `doc/design_review.rst`.
+The specification's crossings outside the four corners are recorded in `doc/crossings.rst`. The model, the flow
+of the logic and the layout are not built yet. Their rows are in `signoff/pending`, and the findings of the design
+review are in `doc/design_review.rst`.
 
 ## Blocks
 
 | cell | file | contents |
 |---|---|---|
-| dvcc | cells/dvcc.spice | two NMOS pairs with a PMOS cascode mirror, class A X and Z outputs for 35 uA peak |
-| ota | cells/ota.spice | NMOS pair with degenerated PMOS loads, cascoded NMOS mirrors, sized for offset, O+ and O- outputs |
-| core | cells/core.spice | dvcc, ota, R1 = R2 = 4.8 kOhm (rppd), C1 = C2 = 6.0 pF (cap_cmim), all to vcm, 600 Ohm in series with C1 |
-| dac | cells/dac.spice | 6-bit binary NMOS sink, I0 = 42.7 uA, 0.045 I0 a step, widths set the weights |
+| dvcc | cells/dvcc.spice | two cascoded NMOS pairs with a degenerated PMOS cascode mirror, degenerated class A X and Z outputs for 35 uA peak, RC compensation |
+| ota | cells/ota.spice | four NMOS devices on one tail, a sensing pair into degenerated PMOS mirrors and an output pair that sinks from O+ and O- directly, so each output sees one mirror |
+| core | cells/core.spice | dvcc, ota, R1 = R2 = 4.8 kOhm (rppd), C1 = C2 = 6.0 pF (cap_cmim), all to vcm, Rz = 1.1 kOhm in series with C2, shorted by a CMOS switch while `cal` is high |
+| dac | cells/dac.spice | 6-bit binary NMOS sink, I0 = 76 uA at typical, 0.045 I0 a step, widths set the weights |
 | bias | cells/bias.spice | reference diode and PMOS cascode mirrors for the dac, injector and latch |
-| injector | cells/injector.spice | three steering cells, 1 : sqrt 2 : 1, with polarity swap and enable |
-| latch | cells/latch.spice | preamplifier biased in every mode, StrongARM latch and SR latch |
+| injector | cells/injector.spice | three steering cells, 1 : sqrt 2 : 1, with full-width dummies, polarity swap and enable |
+| latch | cells/latch.spice | two-stage preamplifier biased in every mode that stores its own offset while `track` is high, a strobe delayed by a replica of its output node, StrongARM latch and SR latch |
 | hold | cells/hold.spice | latch reference, bp sampled on 2 pF during reset and held through the search |
 | shifter | cells/shifter.spice | 1.2 V to 3.3 V shifter with matched edges |
 | shifter_down | cells/shifter_down.spice | 3.3 V to 1.2 V shifter for the decision |
@@ -96,11 +100,11 @@ Run the tests, which is what `.ci/run` calls:
 
 | bench | kind | figures |
 |---|---|---|
-| frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa, tail_v, ix_peak_ua, kickback_mv, runtime_s |
+| frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, shorted_centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa with its split by block and its five largest devices, tail_v, ix_peak_ua, kickback_mv, runtime_s |
 | trim | deck, `benches/trim.sp` | step_pct, low_mhz, high_mhz |
 | dvcc | deck, `benches/dvcc.sp` | phase_margin_deg |
 | offset | deck, `benches/offset.sp` | offset_mv, bp_offset_mv |
-| timing | command, `benches/timing.py` | delay_ns, with the injector delay, the latch aperture and the edges of phase b |
+| timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
 
 Design failures met on the way, with their causes and fixes, are in `doc/design_notes.rst`.
