@@ -88,7 +88,7 @@ def static_logic(code, calibrating=False):
     return "\n".join(lines)
 
 
-def transient_deck():
+def transient_deck(step="1n"):
     saved = " ".join(["v(bp)", "v(hp)", "v(vcm)", "v(done)", "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
                       "i(vlogic)", "v(xafe.xlatch.clk)"] + [f"v({bit})" for bit in CODE_BITS])
     return f"""frontend calibration and echo
@@ -110,7 +110,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save {saved}
-tran 0.1n {STOP} 0 1n
+tran 0.1n {STOP} 0 {step}
 wrdata transient.txt {saved}
 .endc
 .end
@@ -165,7 +165,18 @@ def kickback(t, bp, strobes):
 
 
 def transient(folder, vdd, vddd):
-    ngspice.run(transient_deck(), folder, "transient", timeout=1800)
+    # With the cosimulated logic, ngspice now and then cuts its step to nothing as a strobe begins, and the
+    # place moves with any change of the netlist. The run is then repeated once with a smaller largest step,
+    # which is no less accurate.
+    try:
+        ngspice.run(transient_deck(), folder, "transient", timeout=1800)
+        retried = 0
+    except ngspice.SimulationError as error:
+        if "timestep too small" not in str(error).lower():
+            raise
+        (folder / "transient.txt").unlink(missing_ok=True)
+        ngspice.run(transient_deck("0.8n"), folder, "transient_retry", timeout=1800)
+        retried = 1
     table = ngspice.read_table(folder / "transient.txt", ["time", "v(bp)", "v(hp)", "v(vcm)", "v(done)",
                                                           "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
                                                           "i(vlogic)", "v(xafe.xlatch.clk)"]
@@ -176,6 +187,7 @@ def transient(folder, vdd, vddd):
         raise measure.MeasureError("done did not rise before the echo started")
     t_done = done[0]
     results = {"done_us": (t_done - RESET_RELEASE) * 1e6}
+    results["transient_retried"] = retried
 
     at_echo = np.searchsorted(t, ECHO_START)
     code = 0

@@ -63,11 +63,21 @@ op
 let bp_offset_mv = 1000 * (v(bp) - v(vcm))
 echo "bp_offset_mv = $&bp_offset_mv"
 tran 1n 18.6u
+* Near the turning point the set-reset latch can see both of its inputs during one strobe, and q then dips
+* for under a nanosecond before it settles back. The decision is therefore the last crossing, and it must hold
+* to the end of the ramp.
 let flip = 0
-meas tran flip when v(decided)=1.5 cross=1 td=2.75u
+let decision_end = 3
+meas tran flip when v(decided)=1.5 cross=LAST td=2.75u
+meas tran decision_end find v(decided) at=18.5u
 set flip = "$&flip"
+set decision_end = "$&decision_end"
 if $flip le 0
   echo "the decision did not flip within 6 mV"
+  quit 1
+end
+if $decision_end ge 1.5
+  echo "the decision did not hold after its turn"
   quit 1
 end
 * the flip follows the strobe at which the ramp crossed the offset, half a step back on average

@@ -63,12 +63,15 @@ schematic, with the cells at the state of the figures in the README.
      - 0.536 ns, +0.170 ns
      - 0.301 ns, +0.012 ns
    * - Offset at the latch input, code 63 (offset)
-     - 0.34 mV
-     - 0.94 mV
-     - 0.34 mV
+     - 0.49 mV
+     - 1.39 mV
+     - 0.64 mV
 
 Every figure meets the limits that the specification sets for the corners, except delay_ns at
 fast_slow_passives, 0.536 ns against 0.5 ns. There the aperture is 0.353 ns, late like slow_cold's, and the
 injector adds 0.183 ns. The strobe's tracking over the corners is open in ``signoff/pending`` (strobe_timing and
 skew), and this crossing stays listed there until it is mended. The offset rows apply only at typical and the
-slow corners, and the single nominal run at fast_slow_passives gives 0.94 mV of systematic offset at code 63.
+slow corners. The offset figures come from a second run of the offset bench at each crossing, after the bench was
+changed to take the decision after its last turn, and the single nominal run at fast_slow_passives gives 1.39 mV of
+systematic offset at code 63, most of it the change of bp's own offset with code (1.41 mV at the operating points of
+codes 22 and 63).

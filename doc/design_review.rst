@@ -172,8 +172,8 @@ round.
      - The strobe delay does not track the preamplifier. The aperture was 0.53 ns at slow_hot and
        -0.04 ns at fast_cold, where the signed sum hid it.
      - blocker
-     - The strobe is delayed by a replica of the preamplifier's output node, gate capacitance with about a quarter of it mim behind the same rppd, and delay_ns adds the magnitudes of the injector delay and the aperture.
-     - strobe_timing at every corner and the crossings. It is met at typical, slow_hot and fast_cold (0.28 to 0.42 ns) and missed at slow_cold (0.64 ns), which is listed as pending.
+     - The strobe is delayed by a replica of the preamplifier's output node, gate capacitance with about a quarter of it mim behind the same rppd, and delay_ns adds the magnitudes of the injector delay and the aperture. Only about three quarters of the preamplifier's delay follows its load resistors over the corners, while the replica's follows its rppd fully.
+     - strobe_timing at every corner and the crossings. It is met at typical, slow_hot and fast_cold (0.28 to 0.42 ns) and missed at slow_cold (0.64 ns) and at the ff, wcs, 85 C crossing (0.54 ns), which are listed as pending. A preamplifier twice as fast met it at every corner (0.21 to 0.32 ns) but is not taken, since the frontend transient stopped with it in about a third of its runs (design notes).
    * - DR16
      - The dvcc loop gain is taken from the closed loop. A loop broken at the follower's feedback gate gave
        64 degrees at typical against the bench's 58.
@@ -197,7 +197,7 @@ round.
        3.6 mV is a 5 % dead zone there.
      - major
      - Offset stored in the preamplifier during reset, and the offset rows set for each corner from 2QA.
-     - The offset rows, and the centre under mismatch at slow_hot.
+     - The offset rows, and the centre under mismatch at slow_hot. The rows are missed in two of eight samples at slow_cold and one at typical and met at slow_hot (offset, schematic), and stand in the pending list. Their systematic part is the change of bp's own offset from code 22 to code 63 in the ota, +0.58 mV at slow_cold and +0.92 mV at typical, not the latch or the hold.
    * - DR20
      - Timing cannot cancel the systematic terms. Cancelling 0.9 % needs 0.42 to 0.76 ns of skew, over the
        0.5 ns row.

@@ -54,7 +54,7 @@ not copied here. Rows that are not met stand in `signoff/pending` with their bes
 | X follower phase margin | at least 45 deg | 54.7 deg | 54.0 deg, slow_hot | dvcc, schematic |
 | latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.415 ns | 0.637 ns, slow_cold (missed) | timing, schematic |
 | latch instant against the tone's zero crossing | within 0.2 ns (project row) | +0.12 ns | +0.47 ns, slow_cold (missed) | timing, schematic |
-| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.04 to 1.24 mV | 0.04 to 1.09 mV, slow_cold (missed) | offset, schematic |
+| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.342 to 1.535 mV (missed) | 0.045 to 1.088 mV, slow_cold (missed) | offset, schematic |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
 
 The specification's crossings outside the four corners are recorded in `doc/crossings.rst`. The model, the flow
@@ -100,10 +100,10 @@ Run the tests, which is what `.ci/run` calls:
 
 | bench | kind | figures |
 |---|---|---|
-| frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, shorted_centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa with its split by block and its five largest devices, tail_v, ix_peak_ua, kickback_mv, runtime_s |
+| frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, shorted_centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa with its split by block and its five largest devices, tail_v, ix_peak_ua, kickback_mv, runtime_s, and transient_retried, which is 1 when the transient had to be run again with a smaller largest step |
 | trim | deck, `benches/trim.sp` | step_pct, low_mhz, high_mhz |
 | dvcc | deck, `benches/dvcc.sp` | phase_margin_deg |
-| offset | deck, `benches/offset.sp` | offset_mv, bp_offset_mv |
+| offset | deck, `benches/offset.sp` | offset_mv, bp_offset_mv, and decision_end, the decision at the end of the ramp |
 | timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
 
