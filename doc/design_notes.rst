@@ -79,7 +79,7 @@ Replica of the preamplifier's output node
    A replica loaded only by mim capacitance gave an aperture of 0.90 ns at typical and 1.81 ns at slow_hot, because the wcs corner slows the mim while the preamplifier's own nodes are mostly gate and junction capacitance. A load of gate capacitance with about a quarter of mim tracks to within about 0.4 ns over the corners. A single inverter after the slow replica edge varied from 1.42 to 1.84 ns over the corners, and three inverters with a small first one cut that spread. A two-section replica made the spread 0.98 ns and was dropped.
 
 Late strobe at slow_cold
-   With 60 kOhm loads the preamplifier delays bp by 8.7 ns at typical and 9.4 ns at slow_cold, and the replica fires 0.47 ns late at slow_cold against 0.05 ns at slow_hot and -0.07 ns at fast_cold (timing, schematic). Ramp probes with the strobe held off split the error. Loads 10 % longer moved the preamplifier's delay by only 7.3 % while the replica's RC node follows its rppd fully, so the wcs corner makes the replica late. From 0 C to 85 C the preamplifier slowed by 0.30 ns and the replica by 0.13 ns, while the first inverter's trip point rose 35 mV on an edge of 0.11 V/ns and took 0.29 ns off the replica's delay. A rising replica edge turned the temperature term round but left a spread of 0.51 ns over the four corners and three crossings, since the gate load then passes through depletion at a threshold that moves with temperature. A mim load on the rising edge followed the mim corner instead. A stronger clock driver moved every corner by 0.12 to 0.15 ns and did not narrow the spread. What scales the error is the delay itself, so a faster preamplifier was built: 30 kOhm loads at twice the current in the first stage, 20u/1u second-stage devices with 40 kOhm loads, a 30 kOhm replica rppd, and a first inverter of 2u/4u. It delays bp by 4.3 ns at typical with a gain of 39 to the StrongARM, against 29 before, and gave a skew of -0.148 ns at fast_cold, -0.032 ns at typical, -0.005 ns at slow_hot and +0.152 ns at slow_cold with delay_ns at most 0.319 ns (timing, single-corner runs, schematic). The same preamplifier with the smaller first inverter gave delay_ns of 0.198 to 0.228 ns at the three crossings. Halving the second stage's gate area as well gave 3.2 ns but a gain of 15, which doubled the StrongARM's share of the offset. The faster preamplifier is not in the latch, because the frontend transient stopped with it, as the next notes record, and the late strobe at slow_cold is still open.
+   With 60 kOhm loads the preamplifier delays bp by 8.7 ns at typical and 9.4 ns at slow_cold, and the replica fires 0.47 ns late at slow_cold against 0.05 ns at slow_hot and -0.07 ns at fast_cold (timing, schematic). Ramp probes with the strobe held off split the error. Loads 10 % longer moved the preamplifier's delay by only 7.3 % while the replica's RC node follows its rppd fully, so the wcs corner makes the replica late. From 0 C to 85 C the preamplifier slowed by 0.30 ns and the replica by 0.13 ns, while the first inverter's trip point rose 35 mV on an edge of 0.11 V/ns and took 0.29 ns off the replica's delay. A rising replica edge turned the temperature term round but left a spread of 0.51 ns over the four corners and three crossings, since the gate load then passes through depletion at a threshold that moves with temperature. A mim load on the rising edge followed the mim corner instead. A stronger clock driver moved every corner by 0.12 to 0.15 ns and did not narrow the spread. What scales the error is the delay itself, so a faster preamplifier was built: 30 kOhm loads at twice the current in the first stage, 20u/1u second-stage devices with 40 kOhm loads, a 30 kOhm replica rppd with an 8 um gate load, and a first inverter of 2u/4u. It delays bp by 4.3 ns at typical with a gain of 39 to the StrongARM, against 29 before, and gave a skew of -0.148 ns at fast_cold, -0.032 ns at typical, -0.005 ns at slow_hot and +0.152 ns at slow_cold with delay_ns at most 0.319 ns (timing, single-corner runs, schematic). The same preamplifier with the smaller first inverter gave delay_ns of 0.198 to 0.228 ns at the three crossings. Halving the second stage's gate area as well gave 3.2 ns but a gain of 15, which doubled the StrongARM's share of the offset. The faster preamplifier is not in the latch, because the frontend transient stopped with it, as the next notes record, and the late strobe at slow_cold is still open.
 
 Offset at the latch input from the core's change with code
    With the 60 kOhm preamplifier the offset bench gave 0.04 to 1.09 mV at slow_cold and 0.04 to 1.24 mV at typical over eight samples, every sample positive. The sample decks were rerun with probes and a ramp half as steep. The hold's pedestal and its drift to code 63 are under 0.04 mV. The latch alone, with both inputs on the held reference or on vcm, has no positive systematic part; in sample 5 at slow_cold its second stage gives +0.22 mV and its StrongARM +0.15 mV, found by zeroing the mismatch of one group of devices at a time. The systematic part is the change of bp's own offset from code 22 to code 63, +0.58 mV at slow_cold (0.30 to 0.68 mV over the samples), +0.92 mV at typical and +0.31 mV at slow_hot in the nominal runs. In the ota the output pair's drains sit 0.27 V below the sensing drains at code 22 and 0.16 V below at code 63 at slow_cold, so the two pairs' currents part by a different fraction at each code. Widths of 3 to 6 um for the level devices move the slow_hot figure from -0.36 to +0.84 mV but the slow_cold figure only from 0.53 to 0.66 mV. Two ways of storing the second stage's offset as well were tried and dropped. With storage switches to its own drains, the off pmos switches turned on when dn and dp rose above vdd at the code step and at precharge, and the floating inputs charged by 0.3 V in 0.6 us. With a series pair and a midpoint held on the storage level, sp and sn rose by about 25 mV/us together and their difference drifted by -7 mV over 35 strobes. The rows stay open until the ota's output drains follow its sensing drains at every code.
