@@ -88,7 +88,7 @@ def static_logic(code, calibrating=False):
     return "\n".join(lines)
 
 
-def transient_deck(step="1n"):
+def transient_deck(step="0.5n"):
     saved = " ".join(["v(bp)", "v(hp)", "v(vcm)", "v(done)", "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
                       "i(vlogic)", "v(xafe.xlatch.clk)"] + [f"v({bit})" for bit in CODE_BITS])
     return f"""frontend calibration and echo
@@ -96,8 +96,12 @@ def transient_deck(step="1n"):
 .include {ROOT}/benches/lib/logic.spice
 .model tune_model d_cosim simulation="{COSIM}"
 {bench('', ramp=True)}
-Vclock clock_source 0 PULSE(0 {{vddd}} 12.5n 0.1n 0.1n 12.4n 25n)
-Rclock clock_source clk 50
+* The clock is a digital oscillator, first rising edge at 12.5 ns. An analog clock's four corners a cycle
+* cost a fifth of the transient's time points, and the logic only sees its edges.
+aclock clock_control clk clock_model
+.model clock_model d_osc cntl_array=[0 1] freq_array=[{CLOCK_HZ:.6g} {CLOCK_HZ:.6g}] duty_cycle=0.5 init_phase=0
++ rise_delay=1e-12 fall_delay=1e-12
+Vclock_control clock_control 0 0.5
 Vreset reset_source 0 PWL(0 0 {RESET_RELEASE} 0 {RESET_RELEASE + 0.1e-9} {{vddd}})
 Rreset reset_source rst_n 50
 * reltol 1e-4 gave the same code and figures within 1 % of these, in almost twice the time
@@ -152,22 +156,25 @@ wrdata ac.txt response_real response_imag
 
 def kickback(t, bp, strobes):
     """Largest step at bp across a strobe, from quadratic fits on either side."""
+    # The fits run on an even 50 ps grid, since the solver's own points crowd round other edges and weight
+    # the fit towards them.
+    before = np.arange(-6e-9, -0.2e-9, 50e-12)
+    after = np.arange(1.5e-9, 8e-9, 50e-12)
     worst = 0.0
     for edge in strobes:
-        before = (t > edge - 6e-9) & (t < edge - 0.2e-9)
-        after = (t > edge + 1.5e-9) & (t < edge + 8e-9)
-        if np.count_nonzero(before) < 4 or np.count_nonzero(after) < 4:
+        if np.count_nonzero((t > edge - 6e-9) & (t < edge - 0.2e-9)) < 4 or \
+                np.count_nonzero((t > edge + 1.5e-9) & (t < edge + 8e-9)) < 4:
             raise measure.MeasureError(f"too few points around the strobe at {edge:g} s")
-        early = np.polyfit(t[before] - edge, bp[before], 2)
-        late = np.polyfit(t[after] - edge, bp[after], 2)
+        early = np.polyfit(before, np.interp(edge + before, t, bp), 2)
+        late = np.polyfit(after, np.interp(edge + after, t, bp), 2)
         worst = max(worst, abs(np.polyval(late, 0.5e-9) - np.polyval(early, 0.5e-9)))
     return worst
 
 
 def transient(folder, vdd, vddd):
-    # With the cosimulated logic, ngspice now and then cuts its step to nothing as a strobe begins, and the
-    # place moves with any change of the netlist. The run is then repeated once with a smaller largest step,
-    # which is no less accurate.
+    # Newton failed at every step after one long step across the strobe replica's first inverter, so the
+    # largest step is 0.5 ns. If ngspice still stops, the run is repeated once at half that, which is no
+    # less accurate.
     try:
         ngspice.run(transient_deck(), folder, "transient", timeout=1800)
         retried = 0
@@ -175,7 +182,7 @@ def transient(folder, vdd, vddd):
         if "timestep too small" not in str(error).lower():
             raise
         (folder / "transient.txt").unlink(missing_ok=True)
-        ngspice.run(transient_deck("0.8n"), folder, "transient_retry", timeout=1800)
+        ngspice.run(transient_deck("0.25n"), folder, "transient_retry", timeout=1800)
         retried = 1
     table = ngspice.read_table(folder / "transient.txt", ["time", "v(bp)", "v(hp)", "v(vcm)", "v(done)",
                                                           "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",

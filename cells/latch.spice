@@ -1,8 +1,8 @@
 .subckt latch inp inn phb en track iref q vdd vss
 * preamplifier bias, on in every mode
 XMD iref iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
-XMT tail iref vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; twice the diode, 20 uA
-XMT2 tail2 iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 10 uA
+XMT tail iref vss vss sg13_hv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=32.58u ps=32.58u ; four times the diode, 40 uA
+XMT2 tail2 iref vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; 20 uA
 
 * input pair, 150 um2 each, which keeps the load on bp of the first cut
 XM1 c1 inp tail vss sg13_hv_nmos w=100u l=1.5u ng=10 ad=29p as=29p pd=200.58u ps=200.58u
@@ -12,9 +12,11 @@ XM2 c2 inn tail vss sg13_hv_nmos w=100u l=1.5u ng=10 ad=29p as=29p pd=200.58u ps
 XMC1 outn cascode c1 vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 XMC2 outp cascode c2 vss sg13_hv_nmos w=10u l=0.45u ng=2 ad=2.9p as=2.9p pd=20.58u ps=20.58u
 
-* loads, 60 kOhm, 0.6 V at 10 uA, for a first-stage gain of about 12
-XRL1 vdd outn vss rppd w=0.5u l=115.2u b=0
-XRL2 vdd outp vss rppd w=0.5u l=115.2u b=0
+* loads, 30 kOhm, 0.6 V at 20 uA, for a first-stage gain of about 12
+* The strobe replica can only track a fraction of the preamplifier's delay over the corners, so the
+* delay is kept short, about 4.3 ns for both stages at typical.
+XRL1 vdd outn vss rppd w=0.5u l=57.6u b=0
+XRL2 vdd outp vss rppd w=0.5u l=57.6u b=0
 
 * offset storage
 * While track is high, bp and inn are equal, and the second stage's inputs sit at the storage level with the
@@ -23,7 +25,7 @@ XRL2 vdd outp vss rppd w=0.5u l=115.2u b=0
 * loses charge at every strobe and its stored offset creeps with the decisions.
 XMTI track_b track vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMTP track_b track vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XCP sp outp cap_cmim w=12u l=12u ; 216 fF, about twice the second stage's gate
+XCP sp outp cap_cmim w=12u l=12u ; 216 fF, about three times the second stage's gate
 XCN sn outn cap_cmim w=12u l=12u
 XMSP sp track_b level vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.15p as=0.15p pd=1.58u ps=1.58u
 XMSN sn track_b level vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.15p as=0.15p pd=1.58u ps=1.58u
@@ -34,26 +36,28 @@ XRV1 vdd level vss rppd w=0.5u l=172.8u b=0
 XRV2 level cascode vss rppd w=0.5u l=96u b=0 ; 50 kOhm
 XCV vdd cascode cap_cmim w=11.5u l=11.5u ; 200 fF holds the cascode gates through the kick
 
-* second stage, 40 um2 each, since its offset is divided only by the first stage's gain
-XM3 dn sp tail2 vss sg13_hv_nmos w=20u l=2u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u
-XM4 dp sn tail2 vss sg13_hv_nmos w=20u l=2u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u
-XRL3 vdd dn vss rppd w=0.5u l=115.2u b=0 ; 60 kOhm, 0.3 V at 5 uA
-XRL4 vdd dp vss rppd w=0.5u l=115.2u b=0
+* second stage, 20 um2 each, since its offset is divided by the first stage's gain and its gate loads the first
+* stage; W/L of 20 for gm at 10 uA
+XM3 dn sp tail2 vss sg13_hv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XM4 dp sn tail2 vss sg13_hv_nmos w=20u l=1u ng=2 ad=5.8p as=5.8p pd=40.58u ps=40.58u
+XRL3 vdd dn vss rppd w=0.5u l=76.8u b=0 ; 40 kOhm, 0.4 V at 10 uA, for a gain of about 6
+XRL4 vdd dp vss rppd w=0.5u l=76.8u b=0
 
 * strobe, phase b gated with en
 * The nand drives a copy of the preamplifier's output nodes, the same rppd into gate capacitance with about
 * a quarter of it mim, the preamplifier's own mix, so the strongarm fires when a ramp at inp has come through
-* both stages at every corner. A mim load alone runs 0.9 ns later at slow_hot than at typical.
+* both stages at every corner. A mim load alone would follow the mim corner, which the preamplifier barely sees.
 XMG1 gate phb mid vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMG2 mid en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMG3 gate phb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMG4 gate en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
-XRR gate replica vss rppd w=0.5u l=115.2u b=0
-XCR vss replica vss vss sg13_hv_nmos w=9.4u l=3u ng=1 ad=2.726p as=2.726p pd=19.38u ps=19.38u ; gate load, about 120 fF, which matches the preamplifier's steady delay for the tone
+XRR gate replica vss rppd w=0.5u l=57.6u b=0
+XCR vss replica vss vss sg13_hv_nmos w=8u l=3u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; gate load, about 110 fF, which matches the preamplifier's steady delay for the tone
 XCM replica vss cap_cmim w=5u l=5u ; 38 fF
-* three inverters, the first small, so the slow replica edge sees little load and the strongarm a sharp clock
-XMK1 sharp replica vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
-XMK2 sharp replica vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* three inverters, the first at twice the smallest so that it switches cleanly on the replica's edge, and the
+* strongarm gets a sharp clock
+XMK1 sharp replica vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XMK2 sharp replica vdd vdd sg13_hv_pmos w=4u l=0.4u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMK3 drive sharp vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMK4 drive sharp vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMK5 clk drive vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -108,7 +112,7 @@ CW7 dp vss 3f
 CW8 dn vss 3f
 CW6 replica vss 3f
 CW9 gate vss 3f
-CW10 sharp vss 2f
+CW10 sharp vss 4f
 CW11 drive vss 2f
 CW12 tail2 vss 2f
 CW13 st vss 2f
@@ -116,4 +120,12 @@ CW14 xa vss 1f
 CW15 xb vss 1f
 CW16 lata vss 2f
 CW17 latb vss 2f
+CW18 mid vss 1f
+CW19 seta vss 1f
+CW20 setb vss 1f
+CW21 held vss 1f
+CW22 qb vss 1f
+CW23 na vss 1f
+CW24 nb2 vss 1f
+CW25 qn vss 1f
 .ends latch

@@ -12,7 +12,7 @@ Xoutput_ref drain_op ref tail vss sg13_hv_nmos w=29.4u l=3.92u ng=1 ad=8.526p as
 * device's drain follows that sensing drain. With op and on at vcm and the sensing drains 0.8 V lower at the
 * top codes at slow_hot, the two would otherwise differ by 1.5 % and move bp by 5.6 mV from code 22 to 63. At
 * the low codes the sensing drains sit above vcm and these devices leave saturation, as intended.
-Xlevel_on on foot_ref drain_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 4 um balances the copy's own drain error, bp within 0.7 mV from code 22 to 63 at the slow corners
+Xlevel_on on foot_ref drain_on vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; 4 um balances the copy's own drain error best at the slow corners, where bp moves +0.58 and +0.31 mV from code 22 to 63, against +0.93 mV at typical
 Xlevel_op op foot_in drain_op vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 * pmos mirrors
 XRload_in vdd foot_in vss rppd w=4u l=100u b=0 ; 6.5 kOhm, 0.24 V at 37 uA and 0.6 V at code 63 at slow_hot, wide for matching

@@ -23,55 +23,56 @@ schematic, with the cells at the state of the figures in the README.
      - largest RC, lowest Q
      - headroom with the fast devices
    * - Calibrated code
-     - 6
-     - 41
-     - 18
+     - 7
+     - 42
+     - 19
    * - Centre after calibration (frontend)
-     - 5.001 MHz
+     - 5.051 MHz
+     - 5.070 MHz
      - 5.052 MHz
-     - 5.021 MHz
    * - Centre with Rz shorted (frontend)
-     - 4.998 MHz
-     - 5.020 MHz
-     - 5.006 MHz
+     - 5.048 MHz
+     - 5.037 MHz
+     - 5.037 MHz
    * - Gain peak (frontend)
-     - 5.113 MHz
-     - 5.120 MHz
-     - 5.116 MHz
+     - 5.168 MHz
+     - 5.141 MHz
+     - 5.151 MHz
    * - Q (frontend)
-     - 1.259
-     - 0.773
-     - 0.965
+     - 1.244
+     - 0.769
+     - 0.958
    * - Noise at 5 MHz (frontend)
-     - 6.73 pA/rtHz
-     - 7.13 pA/rtHz
-     - 7.25 pA/rtHz
+     - 6.75 pA/rtHz
+     - 7.15 pA/rtHz
+     - 7.27 pA/rtHz
    * - THD and swing of the echo (frontend)
-     - 0.89 %, 247.2 mV
-     - 0.34 %, 126.6 mV
-     - 0.41 %, 169.3 mV
+     - 0.90 %, 240.8 mV
+     - 0.34 %, 125.4 mV
+     - 0.40 %, 166.7 mV
    * - Largest step, code 0, code 63 (trim)
-     - 1.37 %, 4.625 MHz, 6.941 MHz
-     - 1.05 %, 3.689 MHz, 5.469 MHz
-     - 1.19 %, 4.185 MHz, 6.203 MHz
+     - 1.36 %, 4.618 MHz, 6.932 MHz
+     - 1.04 %, 3.684 MHz, 5.462 MHz
+     - 1.18 %, 4.179 MHz, 6.194 MHz
    * - X follower phase margin (dvcc)
      - 56.7 deg
      - 51.3 deg
      - 52.1 deg
    * - delay_ns and skew_ns (timing)
-     - 0.133 ns, -0.034 ns
-     - 0.536 ns, +0.170 ns
-     - 0.301 ns, +0.012 ns
+     - 0.171 ns, +0.004 ns
+     - 0.262 ns, -0.104 ns
+     - 0.224 ns, -0.064 ns
    * - Offset at the latch input, code 63 (offset)
      - 0.49 mV
-     - 1.39 mV
+     - 1.38 mV
      - 0.64 mV
 
-Every figure meets the limits that the specification sets for the corners, except delay_ns at
-fast_slow_passives, 0.536 ns against 0.5 ns. There the aperture is 0.353 ns, late like slow_cold's, and the
-injector adds 0.183 ns. The strobe's tracking over the corners is open in ``signoff/pending`` (strobe_timing and
-skew), and this crossing stays listed there until it is mended. The offset rows apply only at typical and the
-slow corners. The offset figures come from a second run of the offset bench at each crossing, after the bench was
-changed to take the decision after its last turn, and the single nominal run at fast_slow_passives gives 1.39 mV of
-systematic offset at code 63, most of it the change of bp's own offset with code (1.41 mV at the operating points of
-codes 22 and 63).
+Every figure meets the limits that the specification sets for the corners. At fast_slow_passives the search
+ended on a balance after 6.51 us instead of running all six bits, at code 42 and 5.070 MHz, 1.4 % above 5.0 MHz.
+That is the dead zone of the offset rows, which apply only at typical and the slow corners and stand in
+``signoff/pending``. The single nominal run of the offset bench there gives 1.38 mV, most of it the change of bp's
+own level from code 22 to code 63 (1.41 mV at the operating points of those codes in an earlier run).
+
+The figures come from single-corner runs with the faster latch preamplifier, the frontend bench's digital clock and
+the trim deck's 101 points. The X follower's phase margin comes from the earlier runs, since the dvcc bench holds
+neither the latch nor the logic.

@@ -79,10 +79,10 @@ Replica of the preamplifier's output node
    A replica loaded only by mim capacitance gave an aperture of 0.90 ns at typical and 1.81 ns at slow_hot, because the wcs corner slows the mim while the preamplifier's own nodes are mostly gate and junction capacitance. A load of gate capacitance with about a quarter of mim tracks to within about 0.4 ns over the corners. A single inverter after the slow replica edge varied from 1.42 to 1.84 ns over the corners, and three inverters with a small first one cut that spread. A two-section replica made the spread 0.98 ns and was dropped.
 
 Late strobe at slow_cold
-   With 60 kOhm loads the preamplifier delays bp by 8.7 ns at typical and 9.4 ns at slow_cold, and the replica fires 0.47 ns late at slow_cold against 0.05 ns at slow_hot and -0.07 ns at fast_cold (timing, schematic). Ramp probes with the strobe held off split the error. Loads 10 % longer moved the preamplifier's delay by only 7.3 % while the replica's RC node follows its rppd fully, so the wcs corner makes the replica late. From 0 C to 85 C the preamplifier slowed by 0.30 ns and the replica by 0.13 ns, while the first inverter's trip point rose 35 mV on an edge of 0.11 V/ns and took 0.29 ns off the replica's delay. A rising replica edge turned the temperature term round but left a spread of 0.51 ns over the four corners and three crossings, since the gate load then passes through depletion at a threshold that moves with temperature. A mim load on the rising edge followed the mim corner instead. A stronger clock driver moved every corner by 0.12 to 0.15 ns and did not narrow the spread. What scales the error is the delay itself, so a faster preamplifier was built: 30 kOhm loads at twice the current in the first stage, 20u/1u second-stage devices with 40 kOhm loads, a 30 kOhm replica rppd with an 8 um gate load, and a first inverter of 2u/4u. It delays bp by 4.3 ns at typical with a gain of 39 to the StrongARM, against 29 before, and gave a skew of -0.148 ns at fast_cold, -0.032 ns at typical, -0.005 ns at slow_hot and +0.152 ns at slow_cold with delay_ns at most 0.319 ns (timing, single-corner runs, schematic). The same preamplifier with the smaller first inverter gave delay_ns of 0.198 to 0.228 ns at the three crossings. Halving the second stage's gate area as well gave 3.2 ns but a gain of 15, which doubled the StrongARM's share of the offset. The faster preamplifier is not in the latch, because the frontend transient stopped with it, as the next notes record, and the late strobe at slow_cold is still open.
+   With 60 kOhm loads the preamplifier delays bp by 8.7 ns at typical and 9.4 ns at slow_cold, and the replica fires 0.47 ns late at slow_cold against 0.05 ns at slow_hot and -0.07 ns at fast_cold (timing, schematic). Ramp probes with the strobe held off split the error. Loads 10 % longer moved the preamplifier's delay by only 7.3 % while the replica's RC node follows its rppd fully, so the wcs corner makes the replica late. From 0 C to 85 C the preamplifier slowed by 0.30 ns and the replica by 0.13 ns, while the first inverter's trip point rose 35 mV on an edge of 0.11 V/ns and took 0.29 ns off the replica's delay. A rising replica edge turned the temperature term round but left a spread of 0.51 ns over the four corners and three crossings, since the gate load then passes through depletion at a threshold that moves with temperature. A mim load on the rising edge followed the mim corner instead. A stronger clock driver moved every corner by 0.12 to 0.15 ns and did not narrow the spread. What scales the error is the delay itself, so a faster preamplifier was built: 30 kOhm loads at twice the current in the first stage, 20u/1u second-stage devices with 40 kOhm loads, a 30 kOhm replica rppd with an 8 um gate load, and a first inverter of 2u/4u. It delays bp by 4.3 ns at typical with a gain of 39 to the StrongARM, against 29 before, and gave a skew of -0.148 ns at fast_cold, -0.032 ns at typical, -0.005 ns at slow_hot and +0.152 ns at slow_cold with delay_ns at most 0.319 ns (timing, single-corner runs, schematic). The same preamplifier with the smaller first inverter gave delay_ns of 0.198 to 0.228 ns at the three crossings. Halving the second stage's gate area as well gave 3.2 ns but a gain of 15, which doubled the StrongARM's share of the offset. The frontend transient first stopped with it, as a later note records. Once that was mended the faster preamplifier went into the latch, and the timing bench gave delay_ns of 0.260 ns at typical and 0.319 ns at slow_cold with skews of -0.032 ns and +0.152 ns (single-corner runs, schematic).
 
 Offset at the latch input from the core's change with code
-   With the 60 kOhm preamplifier the offset bench gave 0.04 to 1.09 mV at slow_cold and 0.04 to 1.24 mV at typical over eight samples, every sample positive. The sample decks were rerun with probes and a ramp half as steep. The hold's pedestal and its drift to code 63 are under 0.04 mV. The latch alone, with both inputs on the held reference or on vcm, has no positive systematic part; in sample 5 at slow_cold its second stage gives +0.22 mV and its StrongARM +0.15 mV, found by zeroing the mismatch of one group of devices at a time. The systematic part is the change of bp's own offset from code 22 to code 63, +0.58 mV at slow_cold (0.30 to 0.68 mV over the samples), +0.92 mV at typical and +0.31 mV at slow_hot in the nominal runs. In the ota the output pair's drains sit 0.27 V below the sensing drains at code 22 and 0.16 V below at code 63 at slow_cold, so the two pairs' currents part by a different fraction at each code. Widths of 3 to 6 um for the level devices move the slow_hot figure from -0.36 to +0.84 mV but the slow_cold figure only from 0.53 to 0.66 mV. Two ways of storing the second stage's offset as well were tried and dropped. With storage switches to its own drains, the off pmos switches turned on when dn and dp rose above vdd at the code step and at precharge, and the floating inputs charged by 0.3 V in 0.6 us. With a series pair and a midpoint held on the storage level, sp and sn rose by about 25 mV/us together and their difference drifted by -7 mV over 35 strobes. The rows stay open until the ota's output drains follow its sensing drains at every code.
+   With the 60 kOhm preamplifier the offset bench gave 0.04 to 1.09 mV at slow_cold and 0.04 to 1.24 mV at typical over eight samples, every sample positive. The sample decks were rerun with probes and a ramp half as steep. The hold's pedestal and its drift to code 63 are under 0.04 mV. The latch alone, with both inputs on the held reference or on vcm, has no positive systematic part; in sample 5 at slow_cold its second stage gives +0.22 mV and its StrongARM +0.15 mV, found by zeroing the mismatch of one group of devices at a time. The systematic part is the change of bp's own offset from code 22 to code 63, +0.58 mV at slow_cold (0.30 to 0.68 mV over the samples), +0.92 mV at typical and +0.31 mV at slow_hot in the nominal runs. In the ota the output pair's drains sit 0.27 V below the sensing drains at code 22 and 0.16 V below at code 63 at slow_cold, so the two pairs' currents part by a different fraction at each code. Widths of 3 to 6 um for the level devices move the slow_hot figure from -0.36 to +0.84 mV but the slow_cold figure only from 0.53 to 0.66 mV. Two ways of storing the second stage's offset as well were tried and dropped. With storage switches to its own drains, the off pmos switches turned on when dn and dp rose above vdd at the code step and at precharge, and the floating inputs charged by 0.3 V in 0.6 us. With a series pair and a midpoint held on the storage level, sp and sn rose by about 25 mV/us together and their difference drifted by -7 mV over 35 strobes. Operating points at codes 22 and 63 then split the ota's part into the output pair's error against the sensing pair, which follows the pair's Vds difference at about 2 %/V, and the pmos copy's error against its diode, about 0.7 %/V after degeneration. Both come from the sensing drain, roughly vdd less the load drop and one pmos gate voltage, which lies anywhere from 1.27 V (slow_hot, code 63) to 2.6 V (fast_cold, code 22) while op and on sit at vcm, and which falls by 0.36 to 0.49 V from code 22 to code 63. Where the sensing drain lies above vcm the level devices are in triode and the output drains sit at op, and where it lies below vcm the pmos copy's drain cannot follow it, so this structure cannot null both errors at every corner. Level devices of 3 to 20 um and 0.45 to 1.8 um, level devices in the sensing path as well, and pmos mirrors of 90u/0.9u and 120u/1.2u were tried. The best, 10u/0.9u level devices, moved bp by +0.48, +0.76, -0.12 and +1.00 mV at slow_cold, typical, slow_hot and fast_cold against +0.58, +0.93, +0.31 and +1.04 mV, and gave -0.11 to 1.09 mV at slow_cold and -0.70 to 0.19 mV at slow_hot over eight samples, missing both. Narrower or longer level devices pulled the output pair into triode at slow_hot and code 63 and moved bp by volts. The 120u/1.2u pmos mirrors cut the copy's error three to four times but raised Q at code 22 to 1.28 at typical (trim). The ota is unchanged. The rows stay open until the sensing drains are held near vcm at every code, by a regulated diode load or by cascoded mirrors with a bias that follows the loads, which is a change of the ota's topology with its Q, noise and headroom to be checked again.
 
 Decision read from a dip of q
    Near its turning point the StrongARM's two outputs both cross the buffers' threshold before they part, so the set-reset latch is set and reset within one strobe and q dips for 0.1 to 0.7 ns before it settles. The offset bench took the first crossing of the decision as the flip and read up to four strobes early, about 0.3 mV low at typical. It now takes the last crossing and fails if the decision has not held by the end of the ramp. The logic reads the decision two clocks after the strobe, long after the dip, but the dip itself is still in the latch.
@@ -121,7 +121,14 @@ Run time and convergence of the frontend transient
    At reltol 1e-4 the transient took about 550 s, against the 5 minutes allowed. At reltol 1e-3 it gave the same code and figures within 1 % in about 340 s with other runs sharing the machine, and in 244 s in a run of its own at typical. With the KLU solver the ramp of typical mismatch sample 2 stopped at 0.63 us with too small a time step. The default sparse solver ran the same sample through in 135 s, and is kept. In the next whole sign-off run, typical mismatch sample 6 stopped the same way at 0.64 us with the sparse solver. A shunt of 1 TOhm on every node (rshunt) carried it through, and left the figures of the typical corner unchanged to the last printed digit.
 
 Frontend transient stopped with the faster preamplifier
-   With the faster preamplifier the frontend transient stopped with too small a time step in about one first run in three, at 8.29 us at slow_cold, 2.29 us at fast_cold and elsewhere, the step falling at once from about 0.8 ns to 1.25e-21 s with no cause recorded. Every stop came 4.3 to 6 ns after a clock edge, as the replica's first inverter began to switch ahead of the strobe, and no node moved fast there. More Newton iterations and a different print step left the stop where it was. A largest step of 0.8 ns, an absolute current tolerance of 10 pA, a wider first inverter or wire estimates on the nand's inner node, the set-reset latch and the first inverter's output each carried one case through and moved the stop elsewhere in others. The run with the 0.8 ns step at slow_cold stopped at 4.89 us, and the first run at typical with that step ended at code 21 and 5.052 MHz against code 20 and 5.014 MHz, as a decision near balance went the other way. The frontend bench now repeats the transient once with a largest step of 0.8 ns when ngspice stops this way, and prints transient_retried. That did not make the faster preamplifier safe for the twenty frontend runs of a sign-off, so the latch keeps its 60 kOhm preamplifier until the cause is found.
+   With the faster preamplifier the frontend transient stopped with too small a time step in about one first run in three, at 8.29 us at slow_cold, 2.29 us at fast_cold and elsewhere, the step falling at once from about 0.8 ns to 1.25e-21 s with no cause recorded. Every stop came 4.3 to 6 ns after a clock edge, as the replica's first inverter began to switch ahead of the strobe, and no node moved fast there. More Newton iterations and a different print step left the stop where it was. A largest step of 0.8 ns, an absolute current tolerance of 10 pA, a wider first inverter or wire estimates on the nand's inner node, the set-reset latch and the first inverter's output each carried one case through and moved the stop elsewhere in others. The run with the 0.8 ns step at slow_cold stopped at 4.89 us, and the first run at typical with that step ended at code 21 and 5.052 MHz against code 20 and 5.014 MHz, as a decision near balance went the other way. The frontend bench now repeats the transient once with a largest step of 0.8 ns when ngspice stops this way, and prints transient_retried. That did not make the faster preamplifier safe for the twenty frontend runs of a sign-off, so the latch kept its 60 kOhm preamplifier while the cause was sought.
+   A copy of the fast_cold deck that stopped at 3.29 us was run again with every node saved over its last 20 ns. The last step that ngspice accepted was 0.79 ns long, and over it the replica fell by 0.39 V while the first inverter's output began to rise. Newton then failed at every shorter step down to 1e-20 s, which is the smallest step that ngspice allows with a 1 ns largest step, and 1.25e-21 s is that limit divided by eight. The stop is therefore a failure to converge from a point reached by one long step across the inverter's edge, not a breakpoint set too close. 40 and 100 Newton iterations a point stopped at the same instant. With a largest step of 0.5 ns the same deck ran to its end in about 12 % more time per microsecond. The frontend bench now runs its transient with a 0.5 ns largest step and repeats it once at 0.25 ns if ngspice still stops this way, and the latch carries the faster preamplifier. The four corners ran through at the first attempt with it (frontend, single-corner runs), and the whole sign-off run's transient_retried figures show how the mismatch samples fared.
+
+Kickback read from the solver's spacing of points
+   With the faster preamplifier the frontend bench's kickback figure at fast_cold moved from 0.25 mV to 0.35 mV when only the bench's clock source changed, against a budget of 0.3 mV. The quadratic fits on either side of the StrongARM's clock edge ran on the solver's own points, which crowd round the shifters' edges and weight the fit towards them. The fits now run on an even 50 ps grid, and both runs give 0.232 mV at fast_cold and 0.112 mV at typical.
+
+Sign-off over its 30 minutes
+   The whole .ci/run took 1915 s on a clean clone. In the trim deck each of the 64 operating points failed plain Newton iteration from the zero start and was then found by gmin stepping, and each code took 501 ac points where 101 place the zero phase within 0.01 % by interpolation. At slow_cold the deck took 311 s as it stood, 249 s with 101 points and 160 s when it also went straight to gmin stepping, with the same range and a step 0.001 % apart (runs on a machine with cores to spare). It now does both. The frontend bench's analog clock set four breakpoints a cycle, and its falling edges alone drew a tenth of the search's time points, though the logic only sees the clock through a threshold. A digital oscillator now clocks the logic from the same first edge, and the frontend transient took about a fifth less time with the same code, centre and figures (typical and fast_cold, single-corner runs).
 
 Time points printed at eight digits
    The frontend bench failed at the ss, bcs, 0 C crossing with an abscissa that was not strictly increasing. numdgt 8 printed two time points near 2.6 us as the same number. The transient and small-signal decks now print twelve digits.

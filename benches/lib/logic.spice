@@ -3,12 +3,13 @@
 .subckt logic clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done track vddd vss
 
 * inputs
-ainputs [clk rst_n decision] [clk_logic rst_n_logic decision_logic] logic_input
+* clk is a digital node from the bench's oscillator
+ainputs [rst_n decision] [rst_n_logic decision_logic] logic_input
 .model logic_input adc_bridge in_low=0.6 in_high=0.6 rise_delay=1e-12 fall_delay=1e-12
 
 * search
 * Node lists run from the most significant bit of the wrapper's vectors.
-atune [clk_logic rst_n_logic decision_logic]
+atune [clk rst_n_logic decision_logic]
 + [track_logic done_logic latch_en_logic inj_en_logic pol_logic ph2_logic ph1_logic ph0_logic
 +  code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] tune_model
 
