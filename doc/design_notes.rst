@@ -122,13 +122,13 @@ Run time and convergence of the frontend transient
 
 Frontend transient stopped with the faster preamplifier
    With the faster preamplifier the frontend transient stopped with too small a time step in about one first run in three, at 8.29 us at slow_cold, 2.29 us at fast_cold and elsewhere, the step falling at once from about 0.8 ns to 1.25e-21 s with no cause recorded. Every stop came 4.3 to 6 ns after a clock edge, as the replica's first inverter began to switch ahead of the strobe, and no node moved fast there. More Newton iterations and a different print step left the stop where it was. A largest step of 0.8 ns, an absolute current tolerance of 10 pA, a wider first inverter or wire estimates on the nand's inner node, the set-reset latch and the first inverter's output each carried one case through and moved the stop elsewhere in others. The run with the 0.8 ns step at slow_cold stopped at 4.89 us, and the first run at typical with that step ended at code 21 and 5.052 MHz against code 20 and 5.014 MHz, as a decision near balance went the other way. The frontend bench now repeats the transient once with a largest step of 0.8 ns when ngspice stops this way, and prints transient_retried. That did not make the faster preamplifier safe for the twenty frontend runs of a sign-off, so the latch kept its 60 kOhm preamplifier while the cause was sought.
-   A copy of the fast_cold deck that stopped at 3.29 us was run again with every node saved over its last 20 ns. The last step that ngspice accepted was 0.79 ns long, and over it the replica fell by 0.39 V while the first inverter's output began to rise. Newton then failed at every shorter step down to 1e-20 s, which is the smallest step that ngspice allows with a 1 ns largest step, and 1.25e-21 s is that limit divided by eight. The stop is therefore a failure to converge from a point reached by one long step across the inverter's edge, not a breakpoint set too close. 40 and 100 Newton iterations a point stopped at the same instant. With a largest step of 0.5 ns the same deck ran to its end in about 12 % more time per microsecond. The frontend bench now runs its transient with a 0.5 ns largest step and repeats it once at 0.25 ns if ngspice still stops this way, and the latch carries the faster preamplifier. The four corners ran through at the first attempt with it (frontend, single-corner runs), and the whole sign-off run's transient_retried figures show how the mismatch samples fared.
+   A copy of the fast_cold deck that stopped at 3.29 us was run again with every node saved over its last 20 ns. The last step that ngspice accepted was 0.79 ns long, and over it the replica fell by 0.39 V while the first inverter's output began to rise. Newton then failed at every shorter step down to 1e-20 s, which is the smallest step that ngspice allows with a 1 ns largest step, and 1.25e-21 s is that limit divided by eight. The stop is therefore a failure to converge from a point reached by one long step across the inverter's edge, not a breakpoint set too close. 40 and 100 Newton iterations a point stopped at the same instant. With a largest step of 0.5 ns the same deck ran to its end in about 12 % more time per microsecond. The frontend bench now runs its transient with a 0.5 ns largest step and repeats it once at 0.25 ns if ngspice still stops this way, and the latch carries the faster preamplifier. The four corners ran through at the first attempt with it (frontend, single-corner runs), and so did all twenty frontend runs of the next whole sign-off run, corners and mismatch samples, with transient_retried at 0 in each.
 
 Kickback read from the solver's spacing of points
    With the faster preamplifier the frontend bench's kickback figure at fast_cold moved from 0.25 mV to 0.35 mV when only the bench's clock source changed, against a budget of 0.3 mV. The quadratic fits on either side of the StrongARM's clock edge ran on the solver's own points, which crowd round the shifters' edges and weight the fit towards them. The fits now run on an even 50 ps grid, and both runs give 0.232 mV at fast_cold and 0.112 mV at typical.
 
 Sign-off over its 30 minutes
-   The whole .ci/run took 1915 s on a clean clone. In the trim deck each of the 64 operating points failed plain Newton iteration from the zero start and was then found by gmin stepping, and each code took 501 ac points where 101 place the zero phase within 0.01 % by interpolation. At slow_cold the deck took 311 s as it stood, 249 s with 101 points and 160 s when it also went straight to gmin stepping, with the same range and a step 0.001 % apart (runs on a machine with cores to spare). It now does both. The frontend bench's analog clock set four breakpoints a cycle, and its falling edges alone drew a tenth of the search's time points, though the logic only sees the clock through a threshold. A digital oscillator now clocks the logic from the same first edge, and the frontend transient took about a fifth less time with the same code, centre and figures (typical and fast_cold, single-corner runs).
+   The whole .ci/run took 1915 s on a clean clone. In the trim deck each of the 64 operating points failed plain Newton iteration from the zero start and was then found by gmin stepping, and each code took 501 ac points where 101 place the zero phase within 0.01 % by interpolation. At slow_cold the deck took 311 s as it stood, 249 s with 101 points and 160 s when it also went straight to gmin stepping, with the same range and a step 0.001 % apart (runs on a machine with cores to spare). It now does both. The frontend bench's analog clock set four breakpoints a cycle, and its falling edges alone drew a tenth of the search's time points, though the logic only sees the clock through a threshold. A digital oscillator now clocks the logic from the same first edge, and the frontend transient took about a fifth less time with the same code, centre and figures (typical and fast_cold, single-corner runs). The whole .ci/run then took 1613 s on a clean clone.
 
 Time points printed at eight digits
    The frontend bench failed at the ss, bcs, 0 C crossing with an abscissa that was not strictly increasing. numdgt 8 printed two time points near 2.6 us as the same number. The transient and small-signal decks now print twelve digits.

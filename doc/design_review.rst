@@ -78,9 +78,10 @@ Findings on the first plan
      - About 24 full transients at a 10 minute cap fill the CI target.
      - minor
      - A 5 minute cap on a frontend transient and faults aimed at short benches.
-     - ``.ci/run`` prints its own run time (1085 and 1197 s in two whole runs on clean clones), and the frontend
-       bench prints its run time (``runtime_s``). A full six-bit search at fast_cold takes 331 and 451 s in
-       two whole runs and 423 s alone, over the 5 minute cap, which is listed as pending.
+     - ``.ci/run`` prints its own run time (1613 s in the latest whole run on a clean clone), and the frontend
+       bench prints its run time (``runtime_s``). Every corner now runs the full six-bit search, which took 252 to
+       367 s a run in that whole run and 352 to 380 s of processor time alone, over the 5 minute cap, which is
+       listed as pending.
 
 Cases from the second review
 ----------------------------
