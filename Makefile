@@ -1,11 +1,13 @@
 NGSPICE ?= ngspice
 PYTHON ?= python3
+# the Python with the klayout module
+PYTHON_EXE ?= $(PYTHON)
 
 COSIM := build/cosim/tune_cosim.so
 
-.PHONY: build test cosim logic frontend crossings signoff clean
+.PHONY: build test cosim layout kit-rules logic frontend crossings signoff clean
 
-build: cosim
+build: cosim layout
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -23,18 +25,25 @@ $(COSIM): rtl/tune_cosim.sv rtl/tune.sv
 		&& test -f .so || { cat vlnggen.log; exit 1; }
 	mv build/cosim/.so $@
 
+# the drawn core, and the rules of the kit that its deck leaves out
+layout:
+	$(PYTHON_EXE) layout/core.py
+
+kit-rules: layout
+	$(PYTHON_EXE) layout/kit_rules.py build/gds/core.gds
+
 logic:
 	$(PYTHON) benches/logic.py
 
 # the main job: calibration and echo at the typical corner
-frontend: cosim
+frontend: cosim layout
 	signoff sim signoff/frontend.toml frontend --corner typical --samples 0
 
 # each block's shortest bench, and the whole front end, once at each crossing of the ranges
 CROSSINGS := slow_fast_passives fast_slow_passives fast_hot_low_supply
 CROSSING_BENCHES := dvcc trim timing offset frontend
 
-crossings: cosim
+crossings: cosim layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -43,7 +52,7 @@ crossings: cosim
 		grep -h -E "^(row |$$bench )" build/crossings/$$bench.$$corner.log || true; \
 	done; done; exit $$status
 
-signoff: cosim
+signoff: cosim layout
 	signoff run signoff/frontend.toml
 
 clean:

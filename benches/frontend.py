@@ -245,7 +245,58 @@ def small_signal(folder, code, name, calibrating=False, noise=False):
     return results
 
 
+def extracted_blocks():
+    """Block of each device of an extracted core, since extraction flattens the core.
+
+    Nets named after the dvcc's and the ota's inner nets mark their devices, and the mark spreads over the
+    unnamed nets between resistor bars. What is left of the core's own devices is R1, R2, Rz, the capacitors and
+    the switch.
+    """
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not netlist:
+        return {}
+    ports = {"in", "lp", "bp", "hp", "vcm", "nbias", "tail", "cal", "vdd", "vss"}
+    devices = {}
+    inside = False
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".subckt", "core"]:
+            inside = True
+        elif inside and words[:1] == [".ends"]:
+            break
+        elif inside and words and words[0][0] in "Xx":
+            terminals = [word for word in words[1:] if "=" not in word]
+            devices[words[0].lower()] = (terminals[:-1], terminals[-1])
+    marks = {}
+    for nets, _ in devices.values():
+        for net in nets:
+            if net.startswith("xconveyor_"):
+                marks[net] = "dvcc"
+            elif net.startswith("xtransconductor_"):
+                marks[net] = "ota"
+    changed = True
+    while changed:
+        changed = False
+        for nets, _ in devices.values():
+            found = {marks[net] for net in nets if net in marks}
+            if len(found) == 1:
+                for net in nets:
+                    if net not in ports and net not in marks:
+                        marks[net] = next(iter(found))
+                        changed = True
+    blocks = {}
+    for name, (nets, model) in devices.items():
+        found = [marks[net] for net in nets if net in marks]
+        blocks["xafe.xcore." + name] = found[0] if found else ("resistors" if model == "rppd" else "other")
+    return blocks
+
+
+EXTRACTED = extracted_blocks()
+
+
 def block(device):
+    if device in EXTRACTED:
+        return EXTRACTED[device]
     for prefix, name in NOISE_BLOCKS:
         if device.startswith(prefix):
             return name
@@ -253,6 +304,8 @@ def block(device):
 
 
 def label(device):
+    if device in EXTRACTED:
+        return EXTRACTED[device] + "_" + device.split(".")[-1]
     for prefix, name in NOISE_BLOCKS:
         if device.startswith(prefix) and name in ("ota", "dvcc"):
             device = name + device[len(prefix) - 1:]

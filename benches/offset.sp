@@ -20,6 +20,14 @@ Rreference reference 0 10meg
 Xbias reference nbias idac iinj ilat vdd 0 bias
 Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
 Xcore in lp bp hp vcm nbias tail 0 vdd 0 core
+* wire estimates of the core's own ports
+* The dvcc and the ota carried these before the core was drawn. They stay here while the whole front end
+* simulates the core's schematic.
+Cwire_core_in in 0 15f
+Cwire_core_lp lp 0 15f
+Cwire_core_bp bp 0 20f
+Cwire_core_hp hp 0 10f
+Cwire_core_tail tail 0 10f
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * reference held at the nominal code, as at the end of reset

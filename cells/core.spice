@@ -1,9 +1,16 @@
 .subckt core in lp bp hp vcm nbias tail cal vdd vss
 Xconveyor in lp hp bp vcm nbias vdd vss dvcc
 Xtransconductor bp vcm lp in tail vdd vss ota
-XR1 in vcm vss rppd w=2u l=36.9u b=0 ; 4.8 kOhm with the heads
+* R1 and R2 as four 2 um bars each, drawn interdigitated about Rz, 4.8 kOhm with their heads
+XR1a in r1a vss rppd w=2u l=9.02u b=0 ; 35 Ohm of heads and 129 Ohm/um at typical, 1.2 kOhm a bar
+XR1b r1a r1b vss rppd w=2u l=9.02u b=0
+XR1c r1b r1c vss rppd w=2u l=9.02u b=0
+XR1d r1c vcm vss rppd w=2u l=9.02u b=0
 XC1 lp vcm cap_cmim w=63.2u l=63.2u ; 6.0 pF
-XR2 hp vcm vss rppd w=2u l=36.9u b=0
+XR2a hp r2a vss rppd w=2u l=9.02u b=0
+XR2b r2a r2b vss rppd w=2u l=9.02u b=0
+XR2c r2b r2c vss rppd w=2u l=9.02u b=0
+XR2d r2c vcm vss rppd w=2u l=9.02u b=0
 * Rz C2 near R1 CA puts the zero of C2 on the pole of node A, so the gain peaks near the centre.
 * Rz also lowers Q, so C1 has no series resistor, which would lower it further.
 XC2 bp zero cap_cmim w=63.2u l=63.2u

@@ -43,9 +43,4 @@ Xsink_z z sink_bias sink_z_foot vss sg13_hv_nmos w=10u l=2u ng=1 ad=2.9p as=2.9p
 * dominant pole
 XCcompensation sum_zero vdd cap_cmim w=8u l=8u ; 96 fF, crossing near 130 MHz
 XRzero sum sum_zero vss rppd w=1u l=40u b=0 ; 10.4 kOhm, a zero near 160 MHz for 54 degrees at typical
-* wire estimates
-Cwire_x x vss 10f
-Cwire_z z vss 10f
-Cwire_y1 y1 vss 5f
-Cwire_y2 y2 vss 5f
 .ends

@@ -23,9 +23,4 @@ XRsource_op vdd foot_op vss rppd w=4u l=100u b=0
 Xsource_op op drain_in foot_op vdd sg13_hv_pmos w=60u l=0.6u ng=1 ad=17.4p as=17.4p pd=120.6u ps=120.6u
 XRsource_on vdd foot_on vss rppd w=4u l=100u b=0
 Xsource_on on drain_ref foot_on vdd sg13_hv_pmos w=60u l=0.6u ng=1 ad=17.4p as=17.4p pd=120.6u ps=120.6u
-* wire estimates
-Cwire_in in vss 10f
-Cwire_op op vss 10f
-Cwire_on on vss 10f
-Cwire_tail tail vss 10f
 .ends

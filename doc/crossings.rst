@@ -4,7 +4,7 @@ Crossings
 The specification's ranges allow crossings of process, passives, supply and temperature that the four corners
 do not hold. The shortest bench of each block ran once at each of them, outside CI, with ``signoff sim`` on
 ``benches/crossings.toml`` and no mismatch. ``make crossings`` runs the same set. Every figure here comes from the
-schematic, with the cells at the state of the figures in the README.
+schematic, run before the core was drawn, so they do not include the drawn core's wiring.
 
 .. list-table::
    :header-rows: 1

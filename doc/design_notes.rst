@@ -108,6 +108,36 @@ Charge injection of the steering switches
 Injector dummies at half width
    After the fix above the injector still delayed the tone by 0.31 ns at fast_cold against 0.16 ns at the slow corners, and the skew of the latch instant against the tone reached -0.40 ns there. The delay fell in proportion to the dummy width, 0.43 ns with none, 0.31 ns at half width and 0.18 ns at full width, so more than half of each switch's channel charge reaches node A. The dummies are now as wide as the switches.
 
+Layout of the core
+------------------
+
+Wire estimates refused by LVS
+   The dvcc and the ota carried ideal capacitors as estimates of their wiring, and LVS refuses ideal elements. The drawn core is simulated from its extracted netlist, so the estimates were taken out of both cells.
+
+Resistor bars against one long resistor
+   LVS merges series rppd bars and compares their summed length, so R1 and R2 drawn as four bars of 9.02 um failed against one bar of 36.9 um (36.08 um in the layout). Each bar has its own heads, so four bars of 9.02 um give the 4.8 kOhm of one bar of 36.9 um at typical. The schematic now lists R1 and R2 as their four bars, and the dvcc's long resistors are split into bars whose lengths add up to the schematic's.
+
+Top plates of the capacitor array
+   In the first array the TopMetal1 bridges between the units ended exactly at the edge of each unit's top plate, and the extraction saw 31 separate capacitors against the schematic's two. The bridges now overlap the plates by 1 um. Where four units of one net meet, the corners of the bridges touched only at a point and failed the minimum TopMetal1 width, and a square now fills the corner.
+
+Landings of the via stacks
+   The kit's via stack cell draws landings of 0.35 by 0.3 um on its inner metals, under the minimum metal area, and ten Metal2, twelve Metal3 and three Metal4 landings of the core's risers failed. Each riser now adds a 0.6 um square on every metal it passes.
+
+Tie bars and dummy ties
+   Where the vertical sides of the dvcc's guard rings overlapped the horizontal tie bars, their contact arrays merged into contact bars, and where the bars abutted, the tie cells' contacts came 0.15 um apart. The vertical pieces now stop 0.2 um short of each bar, with plain Activ, pSD and Metal1 filling the gap. A dummy transistor's gate pad in the ota sat 0.2 um from its own source stripes, under the 0.22 um that Metal1 needs beside a wide line, and the pad now spans the dummy.
+
+Two wells on different nets
+   The switch across Rz has its pmos in a well on vcm and the inverter's pmos in a well on vdd, and the first placement left 2 um of pwell between them against the 3.2 um that the kit asks between wells on different nets.
+
+Operating point of the core alone
+   The loop bench on the extracted core failed its operating point at fast_cold, first on a singular matrix at the dummy resistor bars, which were shorted end to end and left floating. The dummies are now tied to vss in the dvcc and to vdd in the ota. The operating point then still failed by Newton, gmin and source stepping, while the schematic converged and the operating points agreed within 20 mV at typical. The bench now finds it by a transient from supplies ramped over 2 us.
+
+Operating points of the whole front end on the extracted core
+   With the extracted core in place of its schematic, the frontend bench ran at typical, slow_cold and slow_hot, but stopped at fast_cold on an operating point, and the trim deck failed its operating point at code 1 at typical and at fast_cold. Every node read NaN after gmin stepping drove the voltages across rppd bars beyond the model's vmax. Plain Newton first, a 1 TOhm shunt on every node and a transient operating point from ramped supplies did not carry the trim deck through at typical. In the loop bench at typical the two cores' operating points agree within 20 mV. The schematic core runs every deck, so the whole front end still simulates the schematic until the cause is found.
+
+Parallel loads of the kit's PCell library
+   Two scripts that loaded the kit's PCell library at once failed, since the library writes its preprocessed modules to the shared temporary folder under fixed names. The layout script gives the library a temporary folder of its own.
+
 Benches
 -------
 

@@ -58,9 +58,35 @@ in `signoff/pending` with their best figures.
 | offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.190 to 1.532 mV (missed) | -0.108 to 1.234 mV, slow_cold (missed) | offset, schematic |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
 
-The specification's crossings outside the four corners are recorded in `doc/crossings.rst`. The model, the flow
-of the logic and the layout are not built yet. Their rows are in `signoff/pending`, and the findings of the design
-review are in `doc/design_review.rst`.
+The specification's crossings outside the four corners are recorded in `doc/crossings.rst`. The model and the
+flow of the logic are not built yet. Their rows are in `signoff/pending`, and the findings of the design review are
+in `doc/design_review.rst`.
+
+## Layout
+
+The filter core is drawn by `layout/core.py`, which places the kit's own PCells and wires them, and `make layout`
+writes it to `build/gds/core.gds`. The dvcc, the ota, the capacitor array, the resistor array and the switch
+across Rz are drawn as blocks and joined by Metal3 and Metal4 lanes on the core's left side. The core is 292 by
+250 um, 72,967 um2 as the sign-off measures its area.
+
+![core layout](doc/core_layout.png)
+
+| part | arrangement |
+|---|---|
+| C1, C2 | eight cap_cmim units of 22.31 um each in rows C1, C2, C2, C1, inside a ring of twenty shorted dummy units on vcm, top plates joined on TopMetal1 and brought out on TopMetal2 |
+| R1, R2, Rz | 2 um rppd bars, R1 and R2 four bars of 9.02 um each interdigitated about Rz, with a dummy bar on vcm at each end |
+| ota | the four tail devices in one common-centroid row with dummies and a guard ring, the level devices beside it, the four pmos in one common-centroid row in one well, their degeneration resistors as interdigitated bars |
+| dvcc | each input pair interdigitated on shared diffusion with dummies, both pairs in one guard ring, the cascodes, mirror and output stages as matched rows beside them, long resistors as bars in series |
+| switch | the nmos and the inverter between tie bars, the switch's pmos in a well on vcm, the inverter's pmos in a well on vdd |
+
+`signoff/core.toml` judges the drawn core alone: the kit's DRC deck, LVS against `cells/core.spice`, extraction of
+its capacitance, and the dvcc's X follower loop on the extracted core (`benches/loop.sp`), which gives 62.9 to
+65.3 degrees over the four corners (core, extracted). `signoff/frontend.toml` still simulates the core's schematic,
+with the wire estimates of the core's ports in the afe, because operating points on the extracted core failed in the
+trim deck and in the frontend bench at fast_cold. That step stands in `signoff/pending`. `layout/kit_rules.py` measures the latch-up
+tie distance (LU.b) and the wide-metal spacing rules on the core's GDS, which `make kit-rules` and `.ci/run` run,
+since the kit's deck runs LU.b only on the N+ shapes that no tie reaches at all and passed two gaps between wide
+lines in short tests. `layout/plot.py` draws `doc/core_layout.png` from the GDS.
 
 ## Blocks
 
@@ -68,7 +94,7 @@ review are in `doc/design_review.rst`.
 |---|---|---|
 | dvcc | cells/dvcc.spice | two cascoded NMOS pairs with a degenerated PMOS cascode mirror, degenerated class A X and Z outputs for 35 uA peak, RC compensation |
 | ota | cells/ota.spice | four NMOS devices on one tail, a sensing pair into degenerated PMOS mirrors and an output pair that sinks from O+ and O- directly, so each output sees one mirror |
-| core | cells/core.spice | dvcc, ota, R1 = R2 = 4.8 kOhm (rppd), C1 = C2 = 6.0 pF (cap_cmim), all to vcm, Rz = 1.1 kOhm in series with C2, shorted by a CMOS switch while `cal` is high |
+| core | cells/core.spice | dvcc, ota, R1 = R2 = 4.8 kOhm (rppd, four bars each), C1 = C2 = 6.0 pF (cap_cmim), all to vcm, Rz = 1.1 kOhm in series with C2, shorted by a CMOS switch while `cal` is high; drawn in `layout/core.py` |
 | dac | cells/dac.spice | 6-bit binary NMOS sink, I0 = 76 uA at typical, 0.045 I0 a step, widths set the weights |
 | bias | cells/bias.spice | reference diode and PMOS cascode mirrors for the dac, injector and latch |
 | injector | cells/injector.spice | three steering cells, 1 : sqrt 2 : 1, with full-width dummies, polarity swap and enable |
@@ -96,14 +122,20 @@ Run the tests, which is what `.ci/run` calls:
 
     make test
 
-`.ci/run` installs what it needs, builds the cosimulation library, runs the tests, prints
-`signoff/pending`, and runs `signoff run` on each configuration in `signoff/`.
+Draw the core and measure the kit's rules of our own on it (the layout needs a Python with the klayout module,
+`PYTHON_EXE`, which defaults to `python3` with the klayout package of `requirements.txt`):
+
+    make layout kit-rules
+
+`.ci/run` installs what it needs, builds the cosimulation library and the layout, runs the tests and the kit's
+rules of our own, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`.
 
 | bench | kind | figures |
 |---|---|---|
 | frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, shorted_centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa with its split by block and its five largest devices, tail_v, ix_peak_ua, kickback_mv, runtime_s, and transient_retried, which is 1 when the transient had to be run again with a smaller largest step |
 | trim | deck, `benches/trim.sp` | step_pct, low_mhz, high_mhz |
 | dvcc | deck, `benches/dvcc.sp` | phase_margin_deg |
+| loop | deck, `benches/loop.sp`, in `signoff/core.toml` | phase_margin_deg of the X follower loop in the drawn core alone, on its extracted netlist, and unity_mhz |
 | offset | deck, `benches/offset.sp` | offset_mv, bp_offset_mv, and decision_end, the decision at the end of the ramp |
 | timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
