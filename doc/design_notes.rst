@@ -133,7 +133,7 @@ Operating point of the core alone
    The loop bench on the extracted core failed its operating point at fast_cold, first on a singular matrix at the dummy resistor bars, which were shorted end to end and left floating. The dummies are now tied to vss in the dvcc and to vdd in the ota. The operating point then still failed by Newton, gmin and source stepping, while the schematic converged and the operating points agreed within 20 mV at typical. The bench now finds it by a transient from supplies ramped over 2 us.
 
 Operating points of the whole front end on the extracted core
-   With the extracted core in place of its schematic, the frontend bench ran at typical, slow_cold and slow_hot, but stopped at fast_cold on an operating point, and the trim deck failed its operating point at code 1 at typical and at fast_cold. Every node read NaN after gmin stepping drove the voltages across rppd bars beyond the model's vmax. Plain Newton first, a 1 TOhm shunt on every node and a transient operating point from ramped supplies did not carry the trim deck through at typical. In the loop bench at typical the two cores' operating points agree within 20 mV. The schematic core runs every deck, so the whole front end still simulates the schematic until the cause is found.
+   With the extracted core in place of its schematic, the frontend bench ran at typical, slow_cold and slow_hot, but stopped at fast_cold on an operating point, and the trim deck failed its operating point at code 1 at typical and at fast_cold. Every node read NaN after gmin stepping drove the voltages across rppd bars beyond the model's vmax. Plain Newton first, a 1 TOhm shunt on every node and a transient operating point from ramped supplies did not carry the trim deck through at typical, and neither did the extracted netlist without its parasitic capacitors, without its junction areas, or with the devices' pre-layout switch set. In the loop bench at typical the two cores' operating points agree within 20 mV. The schematic core runs every deck, so the whole front end still simulates the schematic until the cause is found.
 
 Parallel loads of the kit's PCell library
    Two scripts that loaded the kit's PCell library at once failed, since the library writes its preprocessed modules to the shared temporary folder under fixed names. The layout script gives the library a temporary folder of its own.

@@ -78,9 +78,9 @@ Findings on the first plan
      - About 24 full transients at a 10 minute cap fill the CI target.
      - minor
      - A 5 minute cap on a frontend transient and faults aimed at short benches.
-     - ``.ci/run`` prints its own run time (1613 s in the latest whole run on a clean clone), and the frontend
-       bench prints its run time (``runtime_s``). Every corner now runs the full six-bit search, which took 252 to
-       367 s a run in that whole run and 352 to 380 s of processor time alone, over the 5 minute cap, which is
+     - ``.ci/run`` prints its own run time (1666 s in the latest whole run on a clean clone, with the drawn core's own sign-off), and the frontend
+       bench prints its run time (``runtime_s``). Every corner now runs the full six-bit search, which took 245 to
+       447 s a run in that whole run and 352 to 380 s of processor time alone, over the 5 minute cap, which is
        listed as pending.
 
 Cases from the second review
@@ -162,7 +162,7 @@ round.
        the latch offset reached 3.6 mV at slow_hot against 2 mV.
      - major
      - The latch preamplifier stores its own offset while the hold tracks, in a second stage behind coupling capacitors.
-     - The offset rows at typical (1.3 mV) and at the slow corners (0.7 mV), with eight samples each, and the centre under mismatch at typical and slow_hot with the stretch row of 4.9 to 5.1 MHz. The offset row is missed at slow_cold (1.09 mV) and listed as pending.
+     - The offset rows at typical (1.3 mV) and at the slow corners (0.7 mV), with eight samples each, and the centre under mismatch at typical and slow_hot with the stretch row of 4.9 to 5.1 MHz. The offset row is missed at slow_cold (0.94 mV) and the typical row at typical (1.38 mV), and both are listed as pending.
    * - DR14
      - The trim deck was lighter than the afe. Code 63 gave 5.15 MHz at slow_hot there and about 5.04 MHz
        in the afe, and some slow_hot mismatch samples calibrated to code 63.

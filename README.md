@@ -28,34 +28,35 @@ code -->| dac        |---------->| core                                  |
 
 ## Results
 
-Every figure below comes from a transistor-level schematic simulation (no block is drawn yet), from the whole
-`signoff run` of `.ci/run` on a clean clone at this state of the design. The value column is the typical corner
+Every figure below comes from the whole `signoff run` of `.ci/run` on a clean clone at this state of the design,
+from a transistor-level schematic simulation except where the run column names the extracted core. The value column is the typical corner
 (tt, 3.3 V, 27 C), and the worst column is the worst of the four corners (typical, slow_cold, slow_hot, fast_cold)
 with the corner named, or the range over the mismatch samples where the row has them. Rows that are not met stand
 in `signoff/pending` with their best figures.
 
 | figure | limit | typical | worst | run |
 |---|---|---|---|---|
-| centre after calibration | 4.8 to 5.2 MHz | 5.014 MHz | 5.044 MHz, slow_hot | frontend, schematic |
-| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 5.003 to 5.047 MHz | 5.050 to 5.098 MHz, slow_hot | frontend, schematic |
-| centre with Rz shorted, as the search sees it | reported | 5.001 MHz | 5.030 MHz, fast_cold | frontend, schematic |
-| centre at code 22, before calibration | reported | 5.089 MHz | 4.347 to 5.973 MHz | frontend, schematic |
+| centre after calibration | 4.8 to 5.2 MHz | 5.015 MHz | 5.053 MHz, slow_hot | frontend, schematic |
+| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 4.979 to 5.048 MHz | 5.030 to 5.066 MHz, slow_hot | frontend, schematic |
+| centre with Rz shorted, as the search sees it | reported | 5.002 MHz | 5.022 MHz, fast_cold | frontend, schematic |
+| centre at code 22, before calibration | reported | 5.090 MHz | 4.351 to 5.964 MHz | frontend, schematic |
 | calibrated code | | 20 | 3 at fast_cold, 52 at slow_hot | frontend, schematic |
-| Q after calibration | 0.7 to 1.4 | 0.977 | 0.776 at slow_hot, 1.247 at fast_cold | frontend, schematic |
-| gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.120 MHz | 5.150 MHz, fast_cold | frontend, schematic |
+| Q after calibration | 0.7 to 1.4 | 0.977 | 0.777 at slow_hot, 1.246 at fast_cold | frontend, schematic |
+| gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.120 MHz | 5.143 MHz, fast_cold | frontend, schematic |
 | calibration time | at most 10 us | 7.71 us | 7.71 us at every corner | frontend, schematic |
-| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 172.3 mV | 127.3 to 242.9 mV | frontend, schematic |
+| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 172.3 mV | 127.3 to 243.0 mV | frontend, schematic |
 | THD of that swing | at most 2 % | 0.54 % | 0.90 %, fast_cold | frontend, schematic |
 | supply current after calibration | at most 0.6 mA at typical | 0.446 mA | | frontend, schematic |
-| input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.71 pA/rtHz | 7.19 pA/rtHz, slow_hot | frontend, .noise, schematic |
+| input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.71 pA/rtHz | 7.20 pA/rtHz, slow_hot | frontend, .noise, schematic |
 | step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.11 mV | 0.23 mV, fast_cold | frontend, schematic |
-| largest centre step between codes | at most 1.5 % | 1.191 % | 1.419 %, fast_cold | trim, schematic |
-| centre at code 0 | at most 4.95 MHz | 4.111 MHz | 4.823 MHz, fast_cold | trim, schematic |
-| centre at code 63 | at least 5.05 MHz | 6.155 MHz | 5.204 MHz, slow_hot | trim, schematic |
-| X follower phase margin | at least 45 deg | 54.7 deg | 54.0 deg, slow_hot | dvcc, schematic |
+| largest centre step between codes | at most 1.5 % | 1.192 % | 1.416 %, fast_cold | trim, schematic |
+| centre at code 0 | at most 4.95 MHz | 4.112 MHz | 4.816 MHz, fast_cold | trim, schematic |
+| centre at code 63 | at least 5.05 MHz | 6.156 MHz | 5.214 MHz, slow_hot | trim, schematic |
+| X follower phase margin, whole front end | at least 45 deg | 54.9 deg | 54.4 deg, slow_hot | dvcc, schematic |
+| X follower phase margin, core alone | at least 45 deg | 63.8 deg | 62.9 deg, fast_cold | loop, extracted core |
 | latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.260 ns | 0.319 ns, slow_cold | timing, schematic |
 | latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.032 ns | +0.152 ns at slow_cold, -0.148 ns at fast_cold | timing, schematic |
-| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.190 to 1.532 mV (missed) | -0.108 to 1.234 mV, slow_cold (missed) | offset, schematic |
+| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.488 to 1.383 mV (missed) | 0.190 to 0.936 mV, slow_cold (missed) | offset, schematic |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
 
 The specification's crossings outside the four corners are recorded in `doc/crossings.rst`. The model and the
