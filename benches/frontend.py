@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 import time
 from pathlib import Path
@@ -264,7 +265,8 @@ def extracted_blocks():
             inside = True
         elif inside and words[:1] == [".ends"]:
             break
-        elif inside and words and words[0][0] in "Xx":
+        elif inside and words and re.fullmatch(r"[Xx]\d+", words[0]):
+            # the extractor numbers the devices, while the schematic core names its blocks
             terminals = [word for word in words[1:] if "=" not in word]
             devices[words[0].lower()] = (terminals[:-1], terminals[-1])
     marks = {}
