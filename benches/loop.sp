@@ -30,7 +30,8 @@ Rtransducer in vcm 100k
 Cload bp 0 1p
 
 * The drawn core's operating point failed at fast_cold by Newton, gmin and source stepping, and is found by
-* a transient from supplies ramped over 2 us.
+* a transient from supplies ramped over 2 us. That transient also stopped at fast_cold without a 1 TOhm
+* shunt on every node.
 .options rshunt=1e12 optran=1 1 1 1n 5u 2u method=gear
 
 .control
