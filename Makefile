@@ -5,9 +5,9 @@ PYTHON_EXE ?= $(PYTHON)
 
 COSIM := build/cosim/tune_cosim.so
 
-.PHONY: build test cosim layout kit-rules logic frontend crossings signoff clean
+.PHONY: build test cosim layout extract kit-rules logic frontend crossings aid-check signoff clean
 
-build: cosim layout
+build: cosim layout extract
 
 test: cosim
 	$(PYTHON) -m pytest -q tests
@@ -29,6 +29,11 @@ $(COSIM): rtl/tune_cosim.sv rtl/tune.sv
 layout:
 	$(PYTHON_EXE) layout/core.py
 
+# Magic's netlist of the drawn core, with its parallel fingers merged as LVS merges them
+extract: layout
+	signoff extract signoff/core.toml core
+	$(PYTHON) layout/merge_fingers.py build/extracted/core.spice build/extracted/core_merged.spice
+
 kit-rules: layout
 	$(PYTHON_EXE) layout/kit_rules.py build/gds/core.gds
 
@@ -36,14 +41,14 @@ logic:
 	$(PYTHON) benches/logic.py
 
 # the main job: calibration and echo at the typical corner
-frontend: cosim layout
+frontend: cosim extract
 	signoff sim signoff/frontend.toml frontend --corner typical --samples 0
 
 # each block's shortest bench, and the whole front end, once at each crossing of the ranges
 CROSSINGS := slow_fast_passives fast_slow_passives fast_hot_low_supply
 CROSSING_BENCHES := dvcc trim timing offset frontend
 
-crossings: cosim layout
+crossings: cosim extract
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	status=0; for corner in $(CROSSINGS); do for bench in $(CROSSING_BENCHES); do \
@@ -52,7 +57,17 @@ crossings: cosim layout
 		grep -h -E "^(row |$$bench )" build/crossings/$$bench.$$corner.log || true; \
 	done; done; exit $$status
 
-signoff: cosim layout
+# the benches' DC path on the filter's loop against none, on the core's schematic at each corner
+aid-check: cosim
+	rm -rf build/aid
+	mkdir -p build/aid
+	status=0; for corner in typical slow_cold slow_hot fast_cold; do \
+		signoff sim benches/aid.toml aid --corner $$corner --samples 0 --schematic \
+			> build/aid/$$corner.log 2>&1 || { echo "aid failed at $$corner"; status=1; }; \
+		grep -h -E "^(row |aid )" build/aid/$$corner.log || true; \
+	done; exit $$status
+
+signoff: cosim extract
 	signoff run signoff/frontend.toml
 
 clean:

@@ -19,14 +19,6 @@ Xbias reference nbias idac iinj ilat vdd 0 bias
 Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
 * cal low: Rz in circuit, as after calibration
 Xcore in lp bp hp vcm nbias tail 0 vdd 0 core
-* wire estimates of the core's own ports
-* The dvcc and the ota carried these before the core was drawn. They stay here while the whole front end
-* simulates the core's schematic.
-Cwire_core_in in 0 15f
-Cwire_core_lp lp 0 15f
-Cwire_core_bp bp 0 20f
-Cwire_core_hp hp 0 10f
-Cwire_core_tail tail 0 10f
 
 * injector and latch reference diodes
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
@@ -37,6 +29,12 @@ Iecho vcm in dc 0 ac 1
 Ctransducer in vcm 1p
 Rtransducer in vcm 100k
 Cload bp 0 1p
+
+* DC path for the filter's loop
+* lp and bp have no DC path but the filter's own loop through the dvcc and the ota, and Newton ran off on the
+* drawn core without one. 1 GOhm to vcm moves centre, Q, peak and noise by under 0.05 % (make aid-check).
+Rdc_lp lp vcm 1G
+Rdc_bp bp vcm 1G
 
 * nominal code 22
 Vdrive5 drive5 0 0

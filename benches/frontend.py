@@ -36,6 +36,13 @@ STOP = ECHO_START + (SETTLE_PERIODS + THD_PERIODS) / ECHO_HZ + 5e-9
 LOGIC_PORTS = ("clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done track"
                " vddd 0")
 CODE_BITS = ("code5", "code4", "code3", "code2", "code1", "code0")
+# lp and bp have no DC path but the filter's own loop through the dvcc and the ota, and Newton ran off on the
+# drawn core without one. 1 GOhm to vcm moves centre, Q, peak and noise by under 0.05 % (make aid-check).
+AID = """
+* DC path for the filter's loop
+Rdc_lp lp vcm 1G
+Rdc_bp bp vcm 1G
+"""
 
 
 def supply(level, ramp):
@@ -43,7 +50,7 @@ def supply(level, ramp):
     return f"PWL(0 0 {RAMP} {level})" if ramp else f"DC {level}"
 
 
-def bench(logic, ramp):
+def bench(logic, ramp, aid=True):
     return f"""
 .include {STANDARD_CELLS}
 .include {ROOT}/cells/afe.spice
@@ -66,7 +73,7 @@ Iecho vcm in DC 0 AC 1 SIN(0 {ECHO_PEAK} {ECHO_HZ} {ECHO_START})
 Ctransducer in vcm 1p
 Rtransducer in vcm 100k
 Cload bp 0 1p
-
+{AID if aid else ''}
 Xafe in bp lp hp vcm iref code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en track decision
 + vdd vddd 0 afe
 Xlogic {LOGIC_PORTS} logic
@@ -122,7 +129,7 @@ wrdata transient.txt {saved}
 """
 
 
-def small_signal_deck(code, calibrating=False, noise=False):
+def small_signal_deck(code, calibrating=False, noise=False, aid=True):
     # While the tone runs, inj_en also shorts Rz. The injector's bias line is held at 0 V here, so the
     # enabled injector carries no current into node A and only the switch changes.
     quiet = "Vquiet xafe.iinj 0 0" if calibrating else ""
@@ -131,7 +138,7 @@ setplot noise2
 print all""" if noise else ""
     return f"""frontend small signal at code {code}
 {ngspice.header()}
-{bench(static_logic(code, calibrating), ramp=False)}
+{bench(static_logic(code, calibrating), ramp=False, aid=aid)}
 {quiet}
 * The latch reference holds bp's level from the end of reset on a capacitor, which has no DC path of its
 * own here. A high resistance to vcm puts it there, and the preamplifier stays balanced as in the transient.
@@ -231,8 +238,8 @@ def transient(folder, vdd, vddd):
     return results
 
 
-def small_signal(folder, code, name, calibrating=False, noise=False):
-    log = ngspice.run(small_signal_deck(code, calibrating, noise), folder, name, timeout=900)
+def small_signal(folder, code, name, calibrating=False, noise=False, aid=True):
+    log = ngspice.run(small_signal_deck(code, calibrating, noise, aid), folder, name, timeout=900)
     ac = ngspice.read_table(folder / "ac.txt", ["frequency", "response_real", "response_imag"])
     (folder / "ac.txt").rename(folder / f"{name}_ac.txt")
     freq = ac["frequency"]

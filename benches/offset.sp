@@ -20,14 +20,6 @@ Rreference reference 0 10meg
 Xbias reference nbias idac iinj ilat vdd 0 bias
 Xdac bit5 bit4 bit3 bit2 bit1 bit0 idac tail vdd 0 dac
 Xcore in lp bp hp vcm nbias tail 0 vdd 0 core
-* wire estimates of the core's own ports
-* The dvcc and the ota carried these before the core was drawn. They stay here while the whole front end
-* simulates the core's schematic.
-Cwire_core_in in 0 15f
-Cwire_core_lp lp 0 15f
-Cwire_core_bp bp 0 20f
-Cwire_core_hp hp 0 10f
-Cwire_core_tail tail 0 10f
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * reference held at the nominal code, as at the end of reset
@@ -50,6 +42,12 @@ Renable enable_source enable 50
 Ctransducer in vcm 1p
 Rtransducer in vcm 100k
 Cload bp 0 1p
+
+* DC path for the filter's loop
+* lp and bp have no DC path but the filter's own loop through the dvcc and the ota, and Newton ran off on the
+* drawn core without one. 1 GOhm to vcm moves centre, Q, peak and noise by under 0.05 % (make aid-check).
+Rdc_lp lp vcm 1G
+Rdc_bp bp vcm 1G
 
 * code 22 while the reference tracks, then the top code, where the ota mirrors carry the most current
 * and move furthest from their state at code 22

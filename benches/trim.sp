@@ -35,6 +35,12 @@ Ctransducer in vcm 1p
 Rtransducer in vcm 100k
 Cload bp 0 1p
 
+* DC path for the filter's loop
+* lp and bp have no DC path but the filter's own loop through the dvcc and the ota, and Newton ran off on the
+* drawn core without one. 1 GOhm to vcm moves centre, Q, peak and noise by under 0.05 % (make aid-check).
+Rdc_lp lp vcm 1G
+Rdc_bp bp vcm 1G
+
 * Plain Newton from the zero start failed at every code at slow_cold and gmin stepping found each point,
 * so the deck goes there first. That took a third off its time with the same centres to the last digit.
 .options noopiter

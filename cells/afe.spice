@@ -39,12 +39,4 @@ Cwire_phase_b phase_b vss 25f
 Cwire_phase_a phase_a vss 15f
 Cwire_phase_c phase_c vss 15f
 Cwire_polarity polarity vss 15f
-* wire estimates of the core's own ports
-* The dvcc and the ota carried these before the core was drawn. They stay here while the whole front end
-* simulates the core's schematic.
-Cwire_core_in in vss 15f
-Cwire_core_lp lp vss 15f
-Cwire_core_bp bp vss 20f
-Cwire_core_hp hp vss 10f
-Cwire_core_tail tail vss 10f
 .ends afe
