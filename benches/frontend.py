@@ -76,8 +76,8 @@ Xlogic {LOGIC_PORTS} logic
 def static_logic(code, calibrating=False):
     # the logic's own inverter pairs and wire estimates, in its order, each pair fed from a fixed level
     levels = {name: (code >> (5 - k)) & 1 for k, name in enumerate(CODE_BITS)}
-    levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=int(calibrating), latch_en=0, done=int(not calibrating),
-                  track=0)
+    levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=int(calibrating), latch_en=int(calibrating),
+                  done=int(not calibrating), track=0)
     names = ("track", "done", "latch_en", "inj_en", "pol", "ph2", "ph1", "ph0") + CODE_BITS
     lines = [f".subckt logic {LOGIC_PORTS[:-2]} vss"]
     for name in names:
@@ -137,7 +137,8 @@ print all""" if noise else ""
 * own here. A high resistance to vcm puts it there, and the preamplifier stays balanced as in the transient.
 Rheld xafe.reference vcm 1G
 * The latch's second stage holds its inputs on capacitors with track low, so they get the same treatment,
-* to the storage level that reset leaves them at.
+* to the storage level that reset leaves them at. With latch_en low the storage branch is off and the level
+* sits at vdd, which matters little, since the second stage is off as well.
 Rstored_p xafe.xlatch.sp xafe.xlatch.level 1G
 Rstored_n xafe.xlatch.sn xafe.xlatch.level 1G
 .control

@@ -41,9 +41,11 @@ Xhold bp tracking held vcm vdd 0 hold
 * the hold, with that of the whole latch after its own offset storage.
 Vprobe bp probe PWL(0 0 2.5u 0 2.5001u -6m 18.6u 6m)
 Xlatch probe held strobe enable tracking ilat decided vdd 0 latch
-Vstrobe strobe_source 0 PULSE(0 {vdd} 100n 0.5n 0.5n 99.5n 200n)
+* en is high from the start, as from reset until done, so the second stage is biased while it stores its
+* offset. The strobe starts on its 200 ns grid after track has fallen, since the logic holds phase b low in reset.
+Vstrobe strobe_source 0 PULSE(0 {vdd} 2.1u 0.5n 0.5n 99.5n 200n)
 Rstrobe strobe_source strobe 50
-Venable enable_source 0 PWL(0 0 1.925u 0 1.9252u {vdd})
+Venable enable_source 0 {vdd}
 Renable enable_source enable 50
 
 * transducer and load

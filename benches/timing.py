@@ -51,6 +51,7 @@ Xinjector phase_a phase_b phase_c {polarity} vdd iinj out vdd 0 injector
 
 * latch and decision
 * track is high at the start, as in reset, so the latch stores its offset with inp on vcm
+* en is tied high, as it is from reset until done, and phase b first rises after track has fallen.
 Vtrack tracking 0 PWL(0 {{vdd}} {track_end} {{vdd}} {track_fall} 0)
 {source}
 Xlatch inp vcm phase_b vdd tracking ilat decided vdd 0 latch

@@ -15,12 +15,12 @@ Rcommon common vcm 20
 Breference 0 reference I=10u*(temper+273.15)/300.15
 Rreference reference 0 10meg
 
-Xafe in bp lp hp vcm reference code5 code4 code3 code2 code1 code0 idle idle idle idle logic idle idle decision
+Xafe in bp lp hp vcm reference code5 code4 code3 code2 code1 code0 idle idle idle idle logic logic idle decision
 + vdd vddd 0 afe
 
 * logic lines as during the search and the held reference
 * inj_en is high, so Rz is shorted as the search sees it. The injector's bias line is held at 0 V, so the
-* enabled injector carries no current into node A.
+* enabled injector carries no current into node A. latch_en is high, as in the search, with phase b low.
 * The hold has no DC path of its own with track low, so a high resistance puts the reference on vcm, and
 * the latch's second stage inputs go to their storage level the same way.
 Vidle idle 0 0

@@ -1,8 +1,11 @@
 .subckt latch inp inn phb en track iref q vdd vss
-* preamplifier bias, on in every mode
+* preamplifier bias
+* The first stage and its cascode bias are on in every mode, so the load on bp is the same during the search
+* and after done. The second stage and the storage level are on while en is high, from reset until done.
 XMD iref iref vss vss sg13_hv_nmos w=4u l=2u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMT tail iref vss vss sg13_hv_nmos w=16u l=2u ng=2 ad=4.64p as=4.64p pd=32.58u ps=32.58u ; four times the diode, 40 uA
-XMT2 tail2 iref vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; 20 uA
+XMT2 sink2 iref vss vss sg13_hv_nmos w=8u l=2u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; 20 uA
+XME2 tail2 en sink2 vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u ; in the drain, where its 20 mV drop leaves the tail current alone
 
 * input pair, 150 um2 each, which keeps the load on bp of the first cut
 XM1 c1 inp tail vss sg13_hv_nmos w=100u l=1.5u ng=10 ad=29p as=29p pd=200.58u ps=200.58u
@@ -20,9 +23,9 @@ XRL2 vdd outp vss rppd w=0.5u l=57.6u b=0
 
 * offset storage
 * While track is high, bp and inn are equal, and the second stage's inputs sit at the storage level with the
-* first stage's output offset across the coupling capacitors. The second stage is biased all the time and
-* never switches, so these floating nodes see no strongarm kick; a strongarm input held on a capacitor
-* loses charge at every strobe and its stored offset creeps with the decisions.
+* first stage's output offset across the coupling capacitors. The second stage stays biased from reset until
+* done and never switches, so these floating nodes see no strongarm kick; a strongarm input held on a
+* capacitor loses charge at every strobe and its stored offset creeps with the decisions.
 XMTI track_b track vss vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u
 XMTP track_b track vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XCP sp outp cap_cmim w=12u l=12u ; 216 fF, about three times the second stage's gate
@@ -30,10 +33,18 @@ XCN sn outn cap_cmim w=12u l=12u
 XMSP sp track_b level vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.15p as=0.15p pd=1.58u ps=1.58u
 XMSN sn track_b level vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.15p as=0.15p pd=1.58u ps=1.58u
 XMSE sp track_b sn vdd sg13_hv_pmos w=0.5u l=0.4u ng=1 ad=0.15p as=0.15p pd=1.58u ps=1.58u
-* storage level 0.45 V below vdd, 5 uA in 90 kOhm, and the cascode bias 0.25 V below it
-XMV cascode iref vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+* storage level 0.45 V below vdd, 5 uA in 90 kOhm
+XMV sink_level iref vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XEV level en sink_level vss sg13_hv_nmos w=1u l=0.45u ng=1 ad=0.29p as=0.29p pd=2.58u ps=2.58u ; runs as a cascode on XMV
 XRV1 vdd level vss rppd w=0.5u l=172.8u b=0
-XRV2 level cascode vss rppd w=0.5u l=96u b=0 ; 50 kOhm
+
+* cascode bias 0.7 V below vdd, about 2.5 uA in 284 kOhm
+* The cascode gates have a branch of their own, on in every mode. With the gates at vdd once the storage
+* branch is off, the first stage's drains would rise by 0.6 V and the latch's capacitance at inp would change
+* by 0.9 %.
+XMCB1 cascode iref foot_cascode vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u ; two of XMV's devices in series, since a single 1u device runs 8 % high
+XMCB2 foot_cascode iref vss vss sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
+XRCB vdd cascode vss rppd w=0.5u l=545.6u b=0 ; 284 kOhm, since the stack runs 2 % below 2.5 uA
 XCV vdd cascode cap_cmim w=11.5u l=11.5u ; 200 fF holds the cascode gates through the kick
 
 * second stage, 20 um2 each, since its offset is divided by the first stage's gain and its gate loads the first
@@ -115,6 +126,9 @@ CW9 gate vss 3f
 CW10 sharp vss 4f
 CW11 drive vss 2f
 CW12 tail2 vss 2f
+CW26 sink2 vss 1f
+CW27 sink_level vss 1f
+CW28 foot_cascode vss 1f
 CW13 st vss 2f
 CW14 xa vss 1f
 CW15 xb vss 1f

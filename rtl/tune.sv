@@ -116,18 +116,20 @@ module tune (
   end
 
   // enables and done
+  // latch_en is set in reset, since it also biases the preamplifier's second
+  // stage, which stores its offset while track is high. Phase b is held low
+  // in reset, so the latch is not strobed before the search.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       inj_en   <= 1'b0;
-      latch_en <= 1'b0;
+      latch_en <= 1'b1;
       done     <= 1'b0;
     end else if (finish) begin
       inj_en   <= 1'b0;
       latch_en <= 1'b0;
       done     <= 1'b1;
     end else if (!done) begin
-      inj_en   <= 1'b1;
-      latch_en <= 1'b1;
+      inj_en <= 1'b1;
     end
   end
 

@@ -20,7 +20,8 @@ module tune_bench;
   localparam int CheckBalance = 7;
   localparam int CheckPhases = 8;
   localparam int CheckTrack = 9;
-  localparam int CheckCount = 10;
+  localparam int CheckEnable = 10;
+  localparam int CheckCount = 11;
 
   logic       clk = 1'b0;
   logic       rst_n = 1'b0;
@@ -76,6 +77,7 @@ module tune_bench;
   bit          idle_bad;
   bit          phases_bad;
   bit          track_bad;
+  bit          enable_bad;
 
   logic [5:0]  previous_code;
   logic [2:0]  previous_ph;
@@ -96,7 +98,7 @@ module tune_bench;
 
   string       check_names[CheckCount] = '{
       "reset state", "final code", "reference search", "done time", "decision spacing",
-      "polarity edge", "idle after done", "balance", "phases", "reference hold"};
+      "polarity edge", "idle after done", "balance", "phases", "reference hold", "latch enable"};
 
   function automatic bit answer(input real trial, input logic inverted, input real goal,
                                 input real bias);
@@ -194,7 +196,9 @@ module tune_bench;
       if (inj_en === 1'b1 && previous_inj_en !== 1'b1) last_enable_change = edge_time;
 
       // the reference must hold from the edge before the injector starts
-      if (track !== 1'b0 && (inj_en !== 1'b0 || latch_en !== 1'b0 || done !== 1'b0)) track_bad = 1'b1;
+      // latch_en is high while the reference tracks, but phase b must be low.
+      if (track !== 1'b0 && (inj_en !== 1'b0 || (latch_en !== 1'b0 && ph[1] !== 1'b0) || done !== 1'b0))
+        track_bad = 1'b1;
       if (inj_en === 1'b1 && previous_inj_en !== 1'b1 && previous_track !== 1'b0) track_bad = 1'b1;
 
       if (!seen_done && done !== 1'b1) begin
@@ -205,6 +209,9 @@ module tune_bench;
           last_phase_rise = edge_time;
         end
       end
+
+      // latch_en biases the preamplifier's second stage from reset until done
+      if (!seen_done && done !== 1'b1 && latch_en !== 1'b1) enable_bad = 1'b1;
 
       if (seen_done) begin
         if (done !== 1'b1 || inj_en !== 1'b0 || latch_en !== 1'b0 || code !== code_at_done
@@ -254,7 +261,7 @@ module tune_bench;
     $sformat(detail, "code %0d ph %b pol %b inj_en %b latch_en %b done %b track %b", code, ph,
              pol, inj_en, latch_en, done, track);
     record(CheckReset, code !== 6'd22 || ph !== 3'b000 || pol !== 1'b0 || inj_en !== 1'b0
-           || latch_en !== 1'b0 || done !== 1'b0 || track !== 1'b1, detail);
+           || latch_en !== 1'b1 || done !== 1'b0 || track !== 1'b1, detail);
     #(100.0);
     @(posedge clk);
     #(phase);
@@ -272,6 +279,7 @@ module tune_bench;
     idle_bad           = 1'b0;
     phases_bad         = 1'b0;
     track_bad          = 1'b0;
+    enable_bad         = 1'b0;
     last_phase_rise    = -1.0;
     release_time       = $realtime;
     last_code_change   = release_time;
@@ -294,7 +302,8 @@ module tune_bench;
     record(CheckSpacing, spacing_bad, "fewer than two settled strobes of a polarity");
     record(CheckPolarityEdge, polarity_bad, "pol moved without a phase b rising edge");
     record(CheckPhases, phases_bad, "phase a, b, c out of step");
-    record(CheckTrack, track_bad, "reference tracking with the injector, latch or done up");
+    record(CheckTrack, track_bad, "reference tracking with the injector, strobe or done up");
+    record(CheckEnable, enable_bad, "latch_en low before done");
     if (!seen_done) begin
       record(CheckDoneTime, 1'b1, "done never rose");
       record(CheckReference, 1'b1, "done never rose");

@@ -99,7 +99,7 @@ lines in short tests. `layout/plot.py` draws `doc/core_layout.png` from the GDS.
 | dac | cells/dac.spice | 6-bit binary NMOS sink, I0 = 76 uA at typical, 0.045 I0 a step, widths set the weights |
 | bias | cells/bias.spice | reference diode and PMOS cascode mirrors for the dac, injector and latch |
 | injector | cells/injector.spice | three steering cells, 1 : sqrt 2 : 1, with full-width dummies, polarity swap and enable |
-| latch | cells/latch.spice | two-stage preamplifier biased in every mode that stores its own offset while `track` is high, a strobe delayed by a replica of its output node, StrongARM latch and SR latch |
+| latch | cells/latch.spice | two-stage preamplifier that stores its own offset while `track` is high, a strobe delayed by a replica of its output node, StrongARM latch and SR latch. The first stage and its cascode bias stay on in every mode, so the load on bp does not change at done. The second stage and the storage level (25 uA at typical) are on only while `latch_en` is high, from reset until done, and after done the latch draws 52.5 uA: 40 uA in the first stage, 2.5 uA of cascode bias and its 10 uA reference |
 | hold | cells/hold.spice | latch reference, bp sampled on 2 pF during reset and held through the search |
 | shifter | cells/shifter.spice | 1.2 V to 3.3 V shifter with matched edges |
 | shifter_down | cells/shifter_down.spice | 3.3 V to 1.2 V shifter for the decision |
