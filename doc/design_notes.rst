@@ -138,6 +138,9 @@ Operating points of the whole front end on the extracted core
 Parallel loads of the kit's PCell library
    Two scripts that loaded the kit's PCell library at once failed, since the library writes its preprocessed modules to the shared temporary folder under fixed names. The layout script gives the library a temporary folder of its own.
 
+Operating point of the drawn core
+   With Magic's netlist of the drawn core in place of its schematic, the trim deck failed its operating point at code 1 at typical and at its first point at fast_cold, and the frontend bench stopped at fast_cold. Newton ran off by about ten orders of magnitude, the rppd model warned of voltages beyond its 9.9e9 V limit, and the bars' midpoints then read as singular. Dropping the dummies, the parasitic capacitors or the junction areas, merging the series bars, other solvers, pivoting, gmin and tolerances, and nodesets on every named core node each left the failure in place. Swapping extracted parts for their schematics on one-point decks at fast_cold found the dvcc's X and Z output devices, which Magic writes as sixteen separate 5 um fingers on one gate. As two devices of eight fingers each (ng=8) the point converged. ``layout/merge_fingers.py`` now merges every group of parallel fingers of Magic's netlist into one device, as LVS does before it compares, and the benches simulate that netlist through the core's ``extracted`` key. With the merge the trim deck at fast_cold still failed its first point when it went straight to gmin stepping. lp and bp have no DC path but the filter's own loop through the dvcc and the ota, so every bench of the whole front end now gives each of them 1 GOhm to vcm. The trim deck then ran all 64 codes at fast_cold, four of them by source stepping, and the frontend bench ran at typical and fast_cold with no transient fallback. On the core's schematic the path moves centre, peak, Q and noise by at most 0.0016 % at codes 0, 22 and 63 at every corner (``make aid-check``).
+
 Benches
 -------
 
