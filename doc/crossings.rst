@@ -3,8 +3,9 @@ Crossings
 
 The specification's ranges allow crossings of process, passives, supply and temperature that the four corners
 do not hold. The shortest bench of each block ran once at each of them, outside CI, with ``signoff sim`` on
-``benches/crossings.toml`` and no mismatch. ``make crossings`` runs the same set. Every figure here comes from the
-schematic, run before the core was drawn, so they do not include the drawn core's wiring.
+``benches/crossings.toml`` and no mismatch. ``make crossings`` runs the same set. The filter core is the drawn
+core's extracted netlist, with its fingers merged, in every bench that holds it (frontend, trim, dvcc and offset).
+The other blocks are schematics with wire estimates.
 
 .. list-table::
    :header-rows: 1
@@ -22,57 +23,57 @@ schematic, run before the core was drawn, so they do not include the drawn core'
      - smallest RC with the most excess phase, highest Q
      - largest RC, lowest Q
      - headroom with the fast devices
-   * - Calibrated code
-     - 7
-     - 42
-     - 19
+   * - Calibrated code, calibration time
+     - 9, 7.71 us
+     - 45, 7.71 us
+     - 21, 7.71 us
    * - Centre after calibration (frontend)
-     - 5.051 MHz
-     - 5.070 MHz
-     - 5.052 MHz
+     - 5.029 MHz
+     - 5.056 MHz
+     - 5.029 MHz
    * - Centre with Rz shorted (frontend)
-     - 5.048 MHz
-     - 5.037 MHz
-     - 5.037 MHz
+     - 5.026 MHz
+     - 5.023 MHz
+     - 5.013 MHz
    * - Gain peak (frontend)
-     - 5.168 MHz
-     - 5.141 MHz
-     - 5.151 MHz
+     - 5.155 MHz
+     - 5.146 MHz
+     - 5.138 MHz
    * - Q (frontend)
-     - 1.244
-     - 0.769
-     - 0.958
+     - 1.233
+     - 0.766
+     - 0.956
    * - Noise at 5 MHz (frontend)
-     - 6.75 pA/rtHz
-     - 7.15 pA/rtHz
-     - 7.27 pA/rtHz
+     - 6.67 pA/rtHz
+     - 7.12 pA/rtHz
+     - 7.22 pA/rtHz
    * - THD and swing of the echo (frontend)
-     - 0.90 %, 240.8 mV
-     - 0.34 %, 125.4 mV
-     - 0.40 %, 166.7 mV
+     - 1.02 %, 236.7 mV
+     - 0.37 %, 124.7 mV
+     - 0.44 %, 165.4 mV
    * - Largest step, code 0, code 63 (trim)
-     - 1.36 %, 4.618 MHz, 6.932 MHz
-     - 1.04 %, 3.684 MHz, 5.462 MHz
-     - 1.18 %, 4.179 MHz, 6.194 MHz
+     - 1.33 %, 4.516 MHz, 6.781 MHz
+     - 1.02 %, 3.623 MHz, 5.375 MHz
+     - 1.16 %, 4.100 MHz, 6.079 MHz
    * - X follower phase margin (dvcc)
-     - 56.7 deg
-     - 51.3 deg
-     - 52.1 deg
+     - 64.8 deg
+     - 62.6 deg
+     - 62.6 deg
    * - delay_ns and skew_ns (timing)
-     - 0.171 ns, +0.004 ns
-     - 0.262 ns, -0.104 ns
-     - 0.224 ns, -0.064 ns
+     - 0.168 ns, +0.001 ns
+     - 0.253 ns, -0.113 ns
+     - 0.218 ns, -0.070 ns
    * - Offset at the latch input, code 63 (offset)
-     - 0.49 mV
-     - 1.38 mV
+     - 0.64 mV
+     - 1.53 mV
      - 0.64 mV
 
-Every figure meets the limits that the specification sets for the corners. At fast_slow_passives the search
-ended on a balance after 6.51 us instead of running all six bits, at code 42 and 5.070 MHz, 1.4 % above 5.0 MHz.
-That is the dead zone of the offset rows, which apply only at typical and the slow corners and stand in
-``signoff/pending``. The single nominal run of the offset bench there gives 1.38 mV, most of it the change of bp's
-own level from code 22 to code 63 (1.41 mV at the operating points of those codes in an earlier run).
+Every figure meets the limits that the specification sets for the corners, and every search ran all six bits.
+The offset at fast_slow_passives, 1.53 mV in the single nominal run, lies above the project's rows for typical
+(1.3 mV) and the slow corners (0.7 mV), which do not apply at this crossing. In an earlier run on the schematic,
+1.41 mV of the 1.38 mV found there was the change of bp's own level from code 22 to code 63, the same cause as
+that of the offset rows in ``signoff/pending``. This run did not split it. The search there ended at 5.056 MHz,
+1.1 % above 5.0 MHz.
 
-The figures come from single-corner runs with the faster latch preamplifier, the frontend bench's digital clock and
-the trim deck's 101 points. The X follower's phase margin comes from the earlier runs, since the dvcc bench holds
-neither the latch nor the logic.
+The figures come from single-corner runs of this state: the extracted core with its DC path on lp and bp, and the
+latch whose second stage goes idle at done. The timing bench holds no core, so its figures are schematic.

@@ -212,3 +212,78 @@ round.
      - The model computes the term for each corner, and decisions 3 and 4 move later if it exceeds 0.3 %
        at fast_cold.
      - Not covered yet, as the model is not built. Listed as pending with the model.
+
+Findings on the drawn core and the model's plan
+-----------------------------------------------
+
+The state with the core drawn and signed off alone was run whole, the frontend bench was run on the extracted
+core, and the trim deck's operating points on the extracted core were tried at typical and fast_cold. The plan of
+the model was then read against the circuit as built. DR22 and DR28 concern the circuit and are closed here. DR23
+to DR27 concern the model, which is not built, and stay open with it in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 9 27 30
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR22
+     - The extracted core's operating point diverges. The trim deck failed at code 1 at typical and at its
+       first point at fast_cold, with the rppd model warning of voltages beyond its 9.9e9 V limit.
+     - blocker
+     - Magic writes the dvcc's X and Z output devices as sixteen separate fingers. Every group of parallel
+       fingers is merged into one device with its finger count, as LVS merges them, and the benches simulate
+       that netlist through the core's ``extracted`` key. lp and bp, which have no DC path but the filter's
+       loop, get 1 GOhm to vcm in every bench, which moves centre, peak, Q and noise by at most 0.0016 % on
+       the schematic (``make aid-check``).
+     - Every row of ``signoff/frontend.toml`` runs on the extracted core at every corner and mismatch sample,
+       and every run of the whole sign-off run reached its operating point with no transient fallback.
+       ``doc/extracted_core.rst`` sets the figures of the schematic and the extracted core side by side, and
+       the tests of ``layout/merge_fingers.py`` check the merge.
+   * - DR23
+     - The agreement row runs through the search loop, which hides a wrong gm, gain or load in the model's
+       final code.
+     - blocker
+     - Project rows on figures that the loop cannot hide: the model's centre at codes 0, 22 and 63 against
+       the trim deck, its final code and its Q against the transistors'.
+     - Not covered yet, as the model is not built. Listed as pending with the model.
+   * - DR24
+     - The model has no input for bp's load or for the terms that survive the loop. Without the 1.3 pF beyond
+       C2 on bp the model ends 6.8 % above the transistors at fast_cold.
+     - major
+     - Each input from a block run at the same corner: the admittance at bp and node A, the latch instant,
+       the tone's harmonics, gm at the tone, bp's level against code and the switch's resistance.
+     - Not covered yet, as the model is not built. Listed as pending with the model.
+   * - DR25
+     - The agreement figure was bounded at one end only, so a model 6.4 % low would pass.
+     - major
+     - The figure is the magnitude of the model's error against the transistors' calibrated small-signal
+       deck at their own final code, and the locked row has a minimum of -3 % as well.
+     - The locked row ``model_agreement``, copied unchanged. Its bench is not built yet and the row is
+       pending.
+   * - DR26
+     - No planted fault can move the only model figure, and a fault on it reruns four search transients.
+     - major
+     - The model prints figures of its own from block runs only, and the model fault is a block slip that
+       moves one of them, such as the injector's middle cell at the outer cells' width.
+     - Not covered yet. The fault waits for the model and is listed as pending.
+   * - DR27
+     - The model has no noise inputs. From gm, R1 and R2 alone it gives 4.8 pA/rtHz against 6.71 from .noise.
+     - major
+     - Each block's noise density from a .noise split by block at the same corner, with a project row on the
+       model's total within 10 % of the calibrated deck's.
+     - Not covered yet, as the model is not built. The frontend bench already prints the split by block.
+   * - DR28
+     - The latch preamplifier's second stage and storage level stayed biased after calibration, about
+       25 uA at typical.
+     - minor
+     - latch_en stays high from reset until done and switches off the second stage and the storage level.
+       The first stage and its cascode bias, now a branch of their own, stay on, so the latch's admittance
+       at bp changes by at most 0.058 % at 5 MHz over the four corners (.ac of the latch alone, schematic).
+     - The supply_current row and the frontend bench's idle current, taken after done: 0.446 mA before and
+       0.423 mA after at typical (frontend, schematic, single-corner runs), 0.432 mA on the extracted core
+       (whole run). The logic bench checks that latch_en stays high from reset until done. The latch's
+       admittance comes from single .ac runs of the latch alone that are not kept as a bench.

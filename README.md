@@ -28,36 +28,42 @@ code -->| dac        |---------->| core                                  |
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of `.ci/run` on a clean clone at this state of the design,
-from a transistor-level schematic simulation except where the run column names the extracted core. The value column is the typical corner
+Every figure below comes from the whole `signoff run` of `.ci/run` on a clean clone with the cells and benches of
+this state of the design. The filter core is the drawn core's extracted netlist in every run, with its parallel
+fingers merged, and the other blocks are schematics with wire estimates. The value column is the typical corner
 (tt, 3.3 V, 27 C), and the worst column is the worst of the four corners (typical, slow_cold, slow_hot, fast_cold)
 with the corner named, or the range over the mismatch samples where the row has them. Rows that are not met stand
-in `signoff/pending` with their best figures.
+in `signoff/pending` with their best figures. `doc/extracted_core.rst` sets each figure of the four corners on the
+core's schematic beside the extracted one.
 
 | figure | limit | typical | worst | run |
 |---|---|---|---|---|
-| centre after calibration | 4.8 to 5.2 MHz | 5.015 MHz | 5.053 MHz, slow_hot | frontend, schematic |
-| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 4.979 to 5.048 MHz | 5.030 to 5.066 MHz, slow_hot | frontend, schematic |
-| centre with Rz shorted, as the search sees it | reported | 5.002 MHz | 5.022 MHz, fast_cold | frontend, schematic |
-| centre at code 22, before calibration | reported | 5.090 MHz | 4.351 to 5.964 MHz | frontend, schematic |
-| calibrated code | | 20 | 3 at fast_cold, 52 at slow_hot | frontend, schematic |
-| Q after calibration | 0.7 to 1.4 | 0.977 | 0.777 at slow_hot, 1.246 at fast_cold | frontend, schematic |
-| gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.120 MHz | 5.143 MHz, fast_cold | frontend, schematic |
-| calibration time | at most 10 us | 7.71 us | 7.71 us at every corner | frontend, schematic |
-| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 172.3 mV | 127.3 to 243.0 mV | frontend, schematic |
-| THD of that swing | at most 2 % | 0.54 % | 0.90 %, fast_cold | frontend, schematic |
-| supply current after calibration | at most 0.6 mA at typical | 0.446 mA | | frontend, schematic |
-| input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.71 pA/rtHz | 7.20 pA/rtHz, slow_hot | frontend, .noise, schematic |
-| step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.11 mV | 0.23 mV, fast_cold | frontend, schematic |
-| largest centre step between codes | at most 1.5 % | 1.192 % | 1.416 %, fast_cold | trim, schematic |
-| centre at code 0 | at most 4.95 MHz | 4.112 MHz | 4.816 MHz, fast_cold | trim, schematic |
-| centre at code 63 | at least 5.05 MHz | 6.156 MHz | 5.214 MHz, slow_hot | trim, schematic |
-| X follower phase margin, whole front end | at least 45 deg | 54.9 deg | 54.4 deg, slow_hot | dvcc, schematic |
-| X follower phase margin, core alone | at least 45 deg | 63.8 deg | 62.9 deg, fast_cold | loop, extracted core |
-| latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.260 ns | 0.319 ns, slow_cold | timing, schematic |
-| latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.032 ns | +0.152 ns at slow_cold, -0.148 ns at fast_cold | timing, schematic |
-| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.488 to 1.383 mV (missed) | 0.190 to 0.936 mV, slow_cold (missed) | offset, schematic |
+| centre after calibration | 4.8 to 5.2 MHz | 5.028 MHz | 5.057 MHz, slow_cold | frontend, extracted core |
+| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 4.986 to 5.085 MHz | 5.049 to 5.080 MHz, slow_hot | frontend, extracted core |
+| centre with Rz shorted, as the search sees it | reported | 5.014 MHz | 5.033 MHz, fast_cold | frontend, extracted core |
+| centre at code 22, before calibration | reported | 4.992 MHz | 4.276 to 5.838 MHz | frontend, extracted core |
+| calibrated code | | 23 | 5 at fast_cold, 57 at slow_hot | frontend, extracted core |
+| Q after calibration | 0.7 to 1.4 | 0.964 | 0.771 at slow_hot, 1.226 at fast_cold | frontend, extracted core |
+| gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.150 MHz | 5.168 MHz, fast_cold | frontend, extracted core |
+| calibration time | at most 10 us | 7.71 us | 7.71 us, and 4.11 us at slow_cold where a balance ended the search | frontend, extracted core |
+| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 168.1 mV | 125.7 to 235.1 mV | frontend, extracted core |
+| THD of that swing | at most 2 % | 0.60 % | 1.03 %, fast_cold | frontend, extracted core |
+| supply current after done | at most 0.6 mA at typical | 0.432 mA | | frontend, extracted core |
+| input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.67 pA/rtHz | 7.18 pA/rtHz, slow_hot | frontend, .noise, extracted core |
+| step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.080 mV | 0.160 mV, fast_cold | frontend, extracted core |
+| largest centre step between codes | at most 1.5 % | 1.169 % | 1.387 %, fast_cold | trim, extracted core |
+| centre at code 0 | at most 4.95 MHz | 4.031 MHz | 4.714 MHz, fast_cold | trim, extracted core |
+| centre at code 63 | at least 5.05 MHz | 6.041 MHz | 5.120 MHz, slow_hot | trim, extracted core |
+| X follower phase margin, whole front end | at least 45 deg | 64.1 deg | 63.3 deg, fast_cold | dvcc, extracted core |
+| X follower phase margin, core alone | at least 45 deg | 63.8 deg | 62.9 deg, fast_cold | loop, extracted core without the merge |
+| latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.255 ns | 0.318 ns, slow_cold | timing, schematic |
+| latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.036 ns | +0.150 ns at slow_cold, -0.157 ns at fast_cold | timing, schematic |
+| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.041 to 1.532 mV (missed) | 0.041 to 1.085 mV, slow_cold (missed) | offset, extracted core |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
+
+After done the latch's first stage stays biased, so that the load on bp does not change, and its second stage and
+storage level are off. The supply current after done fell by 23 uA at typical with that change (0.446 to
+0.423 mA, frontend, schematic, single-corner runs before and after).
 
 The specification's crossings outside the four corners are recorded in `doc/crossings.rst`. The model and the
 flow of the logic are not built yet. Their rows are in `signoff/pending`, and the findings of the design review are
@@ -82,12 +88,37 @@ across Rz are drawn as blocks and joined by Metal3 and Metal4 lanes on the core'
 
 `signoff/core.toml` judges the drawn core alone: the kit's DRC deck, LVS against `cells/core.spice`, extraction of
 its capacitance, and the dvcc's X follower loop on the extracted core (`benches/loop.sp`), which gives 62.9 to
-65.3 degrees over the four corners (core, extracted). `signoff/frontend.toml` still simulates the core's schematic,
-with the wire estimates of the core's ports in the afe, because operating points on the extracted core failed in the
-trim deck and in the frontend bench at fast_cold. That step stands in `signoff/pending`. `layout/kit_rules.py` measures the latch-up
+65.3 degrees over the four corners (core, extracted). `signoff/frontend.toml` simulates the extracted core in every bench of the whole front end, as the next
+section describes. `layout/kit_rules.py` measures the latch-up
 tie distance (LU.b) and the wide-metal spacing rules on the core's GDS, which `make kit-rules` and `.ci/run` run,
 since the kit's deck runs LU.b only on the N+ shapes that no tie reaches at all and passed two gaps between wide
 lines in short tests. `layout/plot.py` draws `doc/core_layout.png` from the GDS.
+
+## The extracted core in a top level
+
+Every bench of the whole front end simulates the drawn core's extracted netlist with its capacitance. `make
+extract` writes Magic's netlist of the core with `signoff extract` and then merges each group of parallel fingers
+into one device, with the finger count in `ng` and the widths, areas and perimeters summed, as LVS merges them
+before it compares (`layout/merge_fingers.py`). `signoff/frontend.toml` hands that netlist to the sign-off through
+the core's `extracted` key, and the sign-off checks that it matches the schematic. Magic's own netlist writes the
+dvcc's X and Z output devices as sixteen separate 5 um fingers on one gate, and with it the operating point ran
+off at fast_cold in the trim and frontend benches.
+
+A top level that runs an operating point (`.op`, `.ac`, `.noise`, or a transient from DC supplies) needs the
+following to reach it on the extracted core.
+
+| item | reason |
+|---|---|
+| the merged netlist of `make extract`, not Magic's own | Newton runs off with the separate fingers of the output devices |
+| 1 GOhm from lp to vcm and from bp to vcm | lp and bp have no DC path but the filter's own loop through the dvcc and the ota. The path moves centre, peak, Q and noise by at most 0.0016 % at codes 0, 22 and 63 at every corner (`make aid-check`, schematic) |
+| 1 GOhm from the latch reference to vcm, and from the latch's stored inputs (`sp`, `sn`) to their level, in small-signal decks only | these nodes sit on capacitors behind open switches once track is low |
+
+Every bench of the whole front end carries the two paths on lp and bp, the transient included, so that its .ac
+and .noise decks hold the same netlist. The frontend transient ramps its supplies from zero, so its own
+operating point is the trivial one. In the runs of this state no bench of `signoff/frontend.toml` needed
+ngspice's transient fallback for an operating point. The drawn core's own loop bench (`benches/loop.sp`) runs
+Magic's netlist without the merge and reaches its operating point by a transient from ramped supplies, as its
+comment says.
 
 ## Blocks
 
@@ -128,7 +159,13 @@ Draw the core and measure the kit's rules of our own on it (the layout needs a P
 
     make layout kit-rules
 
-`.ci/run` installs what it needs, builds the cosimulation library and the layout, runs the tests and the kit's
+Write the drawn core's netlist with its fingers merged, which every bench of the whole front end simulates, and
+compare the DC path on lp and bp with none on the core's schematic at the four corners (outside CI):
+
+    make extract
+    make aid-check
+
+`.ci/run` installs what it needs, builds the cosimulation library, the layout and the merged netlist, runs the tests and the kit's
 rules of our own, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`.
 
 | bench | kind | figures |
@@ -140,5 +177,6 @@ rules of our own, prints `signoff/pending`, and runs `signoff run` on each confi
 | offset | deck, `benches/offset.sp` | offset_mv, bp_offset_mv, and decision_end, the decision at the end of the ramp |
 | timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
+| aid | command, `benches/aid.py`, in `benches/aid.toml` outside CI | the change of centre, peak, Q and noise that the DC path on lp and bp makes at codes 0, 22 and 63, in % |
 
 Design failures met on the way, with their causes and fixes, are in `doc/design_notes.rst`.
