@@ -120,3 +120,24 @@ def test_the_command_fails_on_a_missing_file(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(tmp_path / "none.spice"), str(tmp_path / "out.spice")],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_capacitors_under_a_tenth_of_a_femtofarad_are_left_out(order):
+    caps = ["Cw0 a b 9e-17", "Cw1 a c 2e-16"]
+    lines = [".subckt core a b c", caps[order[0]], caps[order[1]], ".ends core"]
+    kept, dropped, share = merge_fingers.drop_small_capacitors(lines)
+    assert kept == [".subckt core a b c", "Cw1 a c 2e-16", ".ends core"]
+    assert dropped == 1
+    assert share == pytest.approx(0.9 / 2.9)
+
+
+def test_a_capacitor_exactly_at_the_threshold_is_kept():
+    kept, dropped, _ = merge_fingers.drop_small_capacitors(["Cw0 a b 0.1f"])
+    assert kept == ["Cw0 a b 0.1f"] and dropped == 0
+
+
+@pytest.mark.parametrize("line", ["Cw0 a b", "Cw0 a b 1e-15 extra", "Cw0 a b big"])
+def test_a_garbled_capacitor_fails(line):
+    with pytest.raises(merge_fingers.NetlistError):
+        merge_fingers.drop_small_capacitors([line])
