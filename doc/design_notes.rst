@@ -164,7 +164,7 @@ Sign-off over its 30 minutes
    The whole .ci/run took 1915 s on a clean clone. In the trim deck each of the 64 operating points failed plain Newton iteration from the zero start and was then found by gmin stepping, and each code took 501 ac points where 101 place the zero phase within 0.01 % by interpolation. At slow_cold the deck took 311 s as it stood, 249 s with 101 points and 160 s when it also went straight to gmin stepping, with the same range and a step 0.001 % apart (runs on a machine with cores to spare). It now does both. The frontend bench's analog clock set four breakpoints a cycle, and its falling edges alone drew a tenth of the search's time points, though the logic only sees the clock through a threshold. A digital oscillator now clocks the logic from the same first edge, and the frontend transient took about a fifth less time with the same code, centre and figures (typical and fast_cold, single-corner runs). The whole .ci/run then took 1613 s on a clean clone.
 
 Sign-off over its 30 minutes with the drawn core
-   With the extracted core in every bench the whole .ci/run took 2996 s on a clean clone, with other simulations sharing the machine for its last half hour. The offset bench had become the slowest part after the frontend bench. At typical it took 357 s on the extracted core against 132 s on the schematic, run side by side. Its tolerance of reltol 1e-4 holds the time step on the smallest of Magic's 858 parasitic capacitors. reltol 1e-3 stopped with too small a time step at typical and slow_cold, and trtol 7 or looser absolute tolerances saved nothing. Leaving out the 367 capacitors under 0.1 fF, 0.68 % of the core's extracted capacitance, took the run to 156 s with bp's level and the offset the same to the printed digit. The merge script now leaves them out. The trim deck's range at fast_cold moved by under 0.005 %.
+   With the extracted core in every bench the whole .ci/run took 2996 s on a clean clone, with other simulations sharing the machine for its last half hour. The offset bench had become the slowest part after the frontend bench. At typical it took 357 s on the extracted core against 132 s on the schematic, run side by side. Its tolerance of reltol 1e-4 holds the time step on the smallest of Magic's 858 parasitic capacitors. reltol 1e-3 stopped with too small a time step at typical and slow_cold, and trtol 7 or looser absolute tolerances saved nothing. Leaving out the 367 capacitors under 0.1 fF, 0.68 % of the core's extracted capacitance, took the run to 156 s with bp's level and the offset the same to the printed digit. The merge script now leaves them out. The trim deck's range at fast_cold moved by under 0.005 %. The whole .ci/run then took 2101 s on a clean clone with nothing else running, still over its 30 minutes. In that run the twenty frontend runs took 271 to 474 s each, the offset runs 129 to 196 s, the trim runs 116 to 181 s and the timing runs 320 to 386 s, and the planted faults added 201 s after the rows.
 
 Time points printed at eight digits
    The frontend bench failed at the ss, bcs, 0 C crossing with an abscissa that was not strictly increasing. numdgt 8 printed two time points near 2.6 us as the same number. The transient and small-signal decks now print twelve digits.

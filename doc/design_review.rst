@@ -78,10 +78,9 @@ Findings on the first plan
      - About 24 full transients at a 10 minute cap fill the CI target.
      - minor
      - A 5 minute cap on a frontend transient and faults aimed at short benches.
-     - ``.ci/run`` prints its own run time (1541 and 1666 s in the last two whole runs on clean clones, with the drawn core's own sign-off), and the frontend
-       bench prints its run time (``runtime_s``). Every corner now runs the full six-bit search, which took 245 to
-       447 s a run in that whole run and 352 to 380 s of processor time alone, over the 5 minute cap, which is
-       listed as pending.
+     - ``.ci/run`` prints its own run time. With the extracted core in every bench it took 2101 s on a clean
+       clone, over its 30 minutes, and the frontend bench prints its run time (``runtime_s``), 271 to 474 s a run
+       in that run against the 5 minute cap. Both stand in the pending list.
 
 Cases from the second review
 ----------------------------

@@ -8,7 +8,7 @@ the same figure on the extracted core, so that what the drawing moved can be rea
 The schematic column comes from single-corner runs of ``signoff sim --schematic`` on this state of the design,
 with the wire estimates of the core's ports that the afe, the dvcc bench and the offset bench carried before the
 core was drawn put back in a scratch copy. The extracted column comes from the whole ``signoff run`` of
-``.ci/run`` on a clean clone with the same cells and benches, except the offset, whose rows run mismatch samples only there and
+``.ci/run`` on a clean clone of this state, except the offset, whose rows run mismatch samples only there and
 whose nominal figure comes from single-corner runs of ``signoff sim`` on the extracted core. Both sides use the
 latch whose second stage goes idle at done, and both carry the DC path on lp and bp. No mismatch is drawn.
 
@@ -35,15 +35,15 @@ latch whose second stage goes idle at done, and both carry the DC path on lp and
      - 5.002 / 5.014
      - 5.014 / 5.024
      - 5.018 / 5.017
-     - 5.022 / 5.033
+     - 5.022 / 5.034
    * - Centre at code 22, MHz (frontend)
      - 5.090 / 4.992
      - 4.351 / 4.276
      - 4.370 / 4.291
-     - 5.964 / 5.838
+     - 5.964 / 5.839
    * - Gain peak, MHz (frontend)
      - 5.120 / 5.150
-     - 5.113 / 5.139
+     - 5.113 / 5.138
      - 5.114 / 5.132
      - 5.143 / 5.168
    * - Q (frontend)
@@ -60,7 +60,7 @@ latch whose second stage goes idle at done, and both carry the DC path on lp and
      - 0.55 / 0.60
      - 0.62 / 0.69
      - 0.35 / 0.37
-     - 0.90 / 1.03
+     - 0.90 / 1.02
    * - Bandpass swing, mV (frontend)
      - 172.3 / 168.1
      - 130.3 / 127.9
@@ -82,7 +82,7 @@ latch whose second stage goes idle at done, and both carry the DC path on lp and
      - 0.996 / 0.980
      - 1.416 / 1.387
    * - Centre at code 0, MHz (trim)
-     - 4.112 / 4.031
+     - 4.112 / 4.032
      - 3.502 / 3.441
      - 3.541 / 3.477
      - 4.816 / 4.714
@@ -92,10 +92,10 @@ latch whose second stage goes idle at done, and both carry the DC path on lp and
      - 5.213 / 5.120
      - 7.251 / 7.102
    * - X follower phase margin, deg (dvcc)
-     - 54.9 / 64.1
-     - 56.8 / 65.7
-     - 54.4 / 64.6
-     - 54.5 / 63.3
+     - 54.9 / 64.0
+     - 56.8 / 65.6
+     - 54.4 / 64.5
+     - 54.5 / 63.2
    * - Offset at the latch input, code 63, mV (offset)
      - 0.935 / 0.935
      - 0.638 / 0.638
@@ -108,5 +108,5 @@ most 0.013 MHz and Q by at most 1.6 %. The gain peak rises by 0.02 to 0.03 MHz, 
 node A than Rz was chosen to cancel, and the peak stays within 5.132 to 5.168 MHz against the row's
 5.2 MHz. The X follower's phase margin gains about 9 degrees, as the loop bench of the drawn core alone showed
 (62.9 to 65.3 degrees). The extracted core draws 6 to 18 uA more from the supply at the higher codes that it
-calibrates to. Noise, THD and swing move by under 0.1 pA/rtHz, 0.13 percentage points and 8 mV. The nominal offset at
+calibrates to. Noise, THD and swing move by under 0.1 pA/rtHz, 0.12 percentage points and 8 mV. The nominal offset at
 the latch input is unchanged to the printed digit.

@@ -28,8 +28,7 @@ code -->| dac        |---------->| core                                  |
 
 ## Results
 
-Every figure below comes from the whole `signoff run` of `.ci/run` on a clean clone with the cells and benches of
-this state of the design. The filter core is the drawn core's extracted netlist in every run, with its parallel
+Every figure below comes from the whole `signoff run` of `.ci/run` on a clean clone of this state of the design. The filter core is the drawn core's extracted netlist in every run, with its parallel
 fingers merged, and the other blocks are schematics with wire estimates. The value column is the typical corner
 (tt, 3.3 V, 27 C), and the worst column is the worst of the four corners (typical, slow_cold, slow_hot, fast_cold)
 with the corner named, or the range over the mismatch samples where the row has them. Rows that are not met stand
@@ -39,22 +38,22 @@ core's schematic beside the extracted one.
 | figure | limit | typical | worst | run |
 |---|---|---|---|---|
 | centre after calibration | 4.8 to 5.2 MHz | 5.028 MHz | 5.057 MHz, slow_cold | frontend, extracted core |
-| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 4.986 to 5.085 MHz | 5.049 to 5.080 MHz, slow_hot | frontend, extracted core |
-| centre with Rz shorted, as the search sees it | reported | 5.014 MHz | 5.033 MHz, fast_cold | frontend, extracted core |
-| centre at code 22, before calibration | reported | 4.992 MHz | 4.276 to 5.838 MHz | frontend, extracted core |
+| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 4.986 to 5.086 MHz | 5.050 to 5.080 MHz, slow_hot | frontend, extracted core |
+| centre with Rz shorted, as the search sees it | reported | 5.014 MHz | 5.034 MHz, fast_cold | frontend, extracted core |
+| centre at code 22, before calibration | reported | 4.992 MHz | 4.276 to 5.839 MHz | frontend, extracted core |
 | calibrated code | | 23 | 5 at fast_cold, 57 at slow_hot | frontend, extracted core |
 | Q after calibration | 0.7 to 1.4 | 0.964 | 0.771 at slow_hot, 1.226 at fast_cold | frontend, extracted core |
 | gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.150 MHz | 5.168 MHz, fast_cold | frontend, extracted core |
 | calibration time | at most 10 us | 7.71 us | 7.71 us, and 4.11 us at slow_cold where a balance ended the search | frontend, extracted core |
 | bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 168.1 mV | 125.7 to 235.1 mV | frontend, extracted core |
-| THD of that swing | at most 2 % | 0.60 % | 1.03 %, fast_cold | frontend, extracted core |
+| THD of that swing | at most 2 % | 0.60 % | 1.02 %, fast_cold | frontend, extracted core |
 | supply current after done | at most 0.6 mA at typical | 0.432 mA | | frontend, extracted core |
 | input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.67 pA/rtHz | 7.18 pA/rtHz, slow_hot | frontend, .noise, extracted core |
 | step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.080 mV | 0.160 mV, fast_cold | frontend, extracted core |
 | largest centre step between codes | at most 1.5 % | 1.169 % | 1.387 %, fast_cold | trim, extracted core |
-| centre at code 0 | at most 4.95 MHz | 4.031 MHz | 4.714 MHz, fast_cold | trim, extracted core |
+| centre at code 0 | at most 4.95 MHz | 4.032 MHz | 4.714 MHz, fast_cold | trim, extracted core |
 | centre at code 63 | at least 5.05 MHz | 6.041 MHz | 5.120 MHz, slow_hot | trim, extracted core |
-| X follower phase margin, whole front end | at least 45 deg | 64.1 deg | 63.3 deg, fast_cold | dvcc, extracted core |
+| X follower phase margin, whole front end | at least 45 deg | 64.0 deg | 63.2 deg, fast_cold | dvcc, extracted core |
 | X follower phase margin, core alone | at least 45 deg | 63.8 deg | 62.9 deg, fast_cold | loop, extracted core without the merge |
 | latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.255 ns | 0.318 ns, slow_cold | timing, schematic |
 | latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.036 ns | +0.150 ns at slow_cold, -0.157 ns at fast_cold | timing, schematic |
