@@ -5,7 +5,7 @@ made the operating point of the whole front end diverge where one device with ng
 simulate this merge of Magic's netlist.
 
 Capacitors under 0.1 fF are left out. They hold under 1 % of the core's extracted capacitance, and on the offset
-bench's tight tolerance they made the transient three times slower with the same figures to the printed digit.
+bench's tight tolerance they made the transient more than twice as slow with the same figures to the printed digit.
 """
 
 import re

@@ -99,7 +99,7 @@ Every bench of the whole front end simulates the drawn core's extracted netlist 
 extract` writes Magic's netlist of the core with `signoff extract` and then merges each group of parallel fingers
 into one device, with the finger count in `ng` and the widths, areas and perimeters summed, as LVS merges them
 before it compares (`layout/merge_fingers.py`). It leaves out the capacitors under 0.1 fF, 0.68 % of the core's extracted
-capacitance, which held the offset bench's time step down and tripled its run time with the same figures. `signoff/frontend.toml` hands that netlist to the sign-off through
+capacitance, which held the offset bench's time step down and more than doubled its run time with the same figures. `signoff/frontend.toml` hands that netlist to the sign-off through
 the core's `extracted` key, and the sign-off checks that it matches the schematic. Magic's own netlist writes the
 dvcc's X and Z output devices as sixteen separate 5 um fingers on one gate, and with it the operating point ran
 off at fast_cold in the trim and frontend benches.
