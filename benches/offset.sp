@@ -23,19 +23,22 @@ Xcore in lp bp hp vcm nbias tail 0 vdd 0 core
 Xinjector_diode iinj iinj 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 
 * reference held at the nominal code, as at the end of reset
-Vtrack track_source 0 PWL(0 {vdd} 1.9u {vdd} 1.9002u 0)
+* The run starts from its operating point with track high, so the hold and the latch's offset storage are
+* settled when track falls.
+Vtrack track_source 0 PWL(0 {vdd} 0.4u {vdd} 0.4002u 0)
 Rtrack track_source tracking 50
 Xhold bp tracking held vcm vdd 0 hold
 
 * latch strobed at the tone rate
-* The probe carries no current, so it moves the latch input without moving bp. It ramps by 0.15 mV a
-* strobe from 2.5 us, and the decision flips where it cancels what is left of the offset of bp after
-* the hold, with that of the whole latch after its own offset storage.
-Vprobe bp probe PWL(0 0 2.5u 0 2.5001u -6m 18.6u 6m)
+* The probe carries no current, so it moves the latch input without moving bp. From 1 us it ramps from
+* -6 to 6 mV, by 0.15 mV a strobe within 2 mV of zero and by 0.6 mV a strobe outside, where the row has
+* already failed. The decision flips where the probe cancels what is left of the offset of bp after the
+* hold, with that of the whole latch after its own offset storage.
+Vprobe bp probe PWL(0 0 1u 0 1.0001u -6m 2.33333u -2m 7.66667u 2m 9u 6m)
 Xlatch probe held strobe enable tracking ilat decided vdd 0 latch
 * en is high from the start, as from reset until done, so the second stage is biased while it stores its
 * offset. The strobe starts on its 200 ns grid after track has fallen, since the logic holds phase b low in reset.
-Vstrobe strobe_source 0 PULSE(0 {vdd} 2.1u 0.5n 0.5n 99.5n 200n)
+Vstrobe strobe_source 0 PULSE(0 {vdd} 0.6u 0.5n 0.5n 99.5n 200n)
 Rstrobe strobe_source strobe 50
 Venable enable_source 0 {vdd}
 Renable enable_source enable 50
@@ -54,7 +57,7 @@ Rdc_bp bp vcm 1G
 * code 22 while the reference tracks, then the top code, where the ota mirrors carry the most current
 * and move furthest from their state at code 22
 Vdrive drive 0 {vdd}
-Vraise raise 0 PWL(0 0 2u 0 2.0002u {vdd})
+Vraise raise 0 PWL(0 0 0.5u 0 0.5002u {vdd})
 Rdrive5 raise bit5 1k
 Rdrive4 drive bit4 1k
 Rdrive3 raise bit3 1k
@@ -70,14 +73,14 @@ save bp vcm decided probe
 op
 let bp_offset_mv = 1000 * (v(bp) - v(vcm))
 echo "bp_offset_mv = $&bp_offset_mv"
-tran 1n 18.6u
+tran 1n 9u
 * Near the turning point the set-reset latch can see both of its inputs during one strobe, and q then dips
 * for under a nanosecond before it settles back. The decision is therefore the last crossing, and it must hold
 * to the end of the ramp.
 let flip = 0
 let decision_end = 3
-meas tran flip when v(decided)=1.5 cross=LAST td=2.75u
-meas tran decision_end find v(decided) at=18.5u
+meas tran flip when v(decided)=1.5 cross=LAST td=1.25u
+meas tran decision_end find v(decided) at=8.9u
 set flip = "$&flip"
 set decision_end = "$&decision_end"
 if $flip le 0
@@ -88,8 +91,16 @@ if $decision_end ge 1.5
   echo "the decision did not hold after its turn"
   quit 1
 end
-* the flip follows the strobe at which the ramp crossed the offset, half a step back on average
-let offset_mv = 1000 * (-6m + 12m * ($flip - 2.5u) / 16.1u) - 0.075
+* the ramp crossed the offset in the strobe period before the flip, so the offset is the middle of that
+* period's ramp
+let earlier = $flip - 200n
+set earlier = "$&earlier"
+let ramp = v(bp) - v(probe)
+let ramp_at_flip = 0
+let ramp_before = 0
+meas tran ramp_at_flip find ramp at=$flip
+meas tran ramp_before find ramp at=$earlier
+let offset_mv = 500 * (ramp_at_flip + ramp_before)
 echo "offset_mv = $&offset_mv"
 quit 0
 .endc
