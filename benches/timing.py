@@ -12,7 +12,8 @@ from analysis import measure, ngspice  # noqa: E402
 PERIOD = 200e-9
 CLOCK = 25e-9
 EDGE = 60e-9
-TONE_EDGE = 2
+# the tone is measured from the second phase b edge, and the third moved the injector delay by under 0.1 ps
+TONE_EDGE = 1
 RAMP_SPAN = 60e-3
 RAMP_SLOPE = 2e6
 # the strongarm fires behind the preamplifier, 8 to 10 ns after phase b
@@ -202,7 +203,9 @@ def aperture(folder):
                                     start=f"{crossing - ramp:.6g}", stop=f"{crossing + ramp:.6g}",
                                     release=f"{RELEASE:.6g}", moved=f"{RELEASE + 1e-9:.6g}")
         name = f"aperture_{len(runs)}"
-        ngspice.run(deck(0, source, EDGE + SETTLE, 10e-12), folder, name)
+        # a 10 ps largest step gave the same latch instant at typical, slow_cold and fast_cold, and one 1.5 ps
+        # earlier at slow_hot, within the bisection's 2 ps
+        ngspice.run(deck(0, source, EDGE + SETTLE, 50e-12), folder, name)
         table = load(folder)
         t = table["time"]
         vdd = float(np.median(table["v(vdd)"]))
