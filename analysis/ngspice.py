@@ -51,8 +51,11 @@ def start_up(folder):
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 
-def run(deck, folder, name, timeout=1800):
-    """Run one deck in batch mode and return its log; any sign of failure raises."""
+def run(deck, folder, name, timeout=1800, halts=False):
+    """Run one deck in batch mode and return its log; any sign of failure raises.
+
+    With halts, a transient may end on the deck's own stop condition. ngspice then reports the analysis as
+    interrupted, with the pause or with the step that it was trying when the condition held."""
     folder = Path(folder)
     start_up(folder)
     path = folder / f"{name}.sp"
@@ -64,12 +67,21 @@ def run(deck, folder, name, timeout=1800):
         raise SimulationError(f"{name}: ngspice ran past {timeout} s") from expired
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
-    bad = [line for line in log.splitlines() if any(word in line.lower() for word in FAILURES)
+    lines = log.splitlines()
+    met = [index for index, line in enumerate(lines) if "condition met: stop" in line]
+    if halts and met:
+        lines = lines[:met[0]] + [line for line in lines[met[0]:] if not halt_report(line)]
+    bad = [line for line in lines if any(word in line.lower() for word in FAILURES)
            and "warning" not in line.lower()]
     if done.returncode != 0 or bad:
         detail = "\n".join(bad[:8]) or log[-2000:]
         raise SimulationError(f"{name}: ngspice exit {done.returncode}\n{detail}")
     return log
+
+
+def halt_report(line):
+    line = line.strip().lower()
+    return line.startswith("doanalyses:") or line == "tran simulation interrupted"
 
 
 def figures(log, names):

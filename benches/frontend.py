@@ -12,7 +12,6 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from analysis import measure, ngspice  # noqa: E402
 
 ROOT = ngspice.root()
-STANDARD_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 COSIM = ROOT / "build/cosim/tune_cosim.so"
 
 CLOCK_HZ = 40e6
@@ -52,7 +51,6 @@ def supply(level, ramp):
 
 def bench(logic, ramp, aid=True):
     return f"""
-.include {STANDARD_CELLS}
 .include {ROOT}/cells/afe.spice
 {logic}
 
@@ -81,7 +79,7 @@ Xlogic {LOGIC_PORTS} logic
 
 
 def static_logic(code, calibrating=False):
-    # the logic's own inverter pairs and wire estimates, in its order, each pair fed from a fixed level
+    # the logic's lines held at fixed levels, with its wire estimates, in its order
     levels = {name: (code >> (5 - k)) & 1 for k, name in enumerate(CODE_BITS)}
     levels.update(ph2=0, ph1=0, ph0=0, pol=0, inj_en=int(calibrating), latch_en=int(calibrating),
                   done=int(not calibrating), track=0)
@@ -89,14 +87,15 @@ def static_logic(code, calibrating=False):
     lines = [f".subckt logic {LOGIC_PORTS[:-2]} vss"]
     for name in names:
         source = "vddd" if levels[name] else "vss"
-        lines.append(f"x{name}_first {name}_middle {source} vddd vss sg13g2_inv_1")
-        lines.append(f"x{name}_second {name} {name}_middle vddd vss sg13g2_inv_1")
+        lines.append(f"v{name} {name} {source} 0")
     lines += [f"c{name}_wire {name} vss 5f" for name in names]
     lines.append(".ends logic")
     return "\n".join(lines)
 
 
-def transient_deck(step="0.5n"):
+def transient_deck(step="0.5n", halt=None):
+    # A mismatch sample stops when done has risen, since its rows judge only the calibrated centre.
+    stop = f"stop when v(done) > {halt:.6g}" if halt else ""
     saved = " ".join(["v(bp)", "v(hp)", "v(vcm)", "v(done)", "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
                       "i(vlogic)", "v(xafe.xlatch.clk)"] + [f"v({bit})" for bit in CODE_BITS])
     return f"""frontend calibration and echo
@@ -122,6 +121,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=12
 save {saved}
+{stop}
 tran 0.1n {STOP} 0 {step}
 wrdata transient.txt {saved}
 .endc
@@ -180,24 +180,37 @@ def kickback(t, bp, strobes):
     return worst
 
 
-def transient(folder, vdd, vddd):
+def mismatch_sample():
+    """True in a mismatch sample's run, whose corner header selects the kit's mismatch sections."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    if not header:
+        return False
+    return any(line.split()[0].lower() == ".lib" and line.split()[-1].endswith("_mismatch")
+               for line in Path(header).read_text().splitlines() if line.strip())
+
+
+def transient(folder, vdd, vddd, sample=False):
     # Newton failed at every step after one long step across the strobe replica's first inverter, so the
     # largest step is 0.5 ns. If ngspice still stops, the run is repeated once at half that, which is no
-    # less accurate.
+    # less accurate. The stop for a sample comes when done is near its top, where every code bit that
+    # changed on the same edge has passed its threshold too.
+    halt = 0.9 * vddd if sample else None
     try:
-        ngspice.run(transient_deck(), folder, "transient", timeout=1800)
+        ngspice.run(transient_deck(halt=halt), folder, "transient", timeout=1800, halts=sample)
         retried = 0
     except ngspice.SimulationError as error:
         if "timestep too small" not in str(error).lower():
             raise
         (folder / "transient.txt").unlink(missing_ok=True)
-        ngspice.run(transient_deck("0.25n"), folder, "transient_retry", timeout=1800)
+        ngspice.run(transient_deck("0.25n", halt), folder, "transient_retry", timeout=1800, halts=sample)
         retried = 1
     table = ngspice.read_table(folder / "transient.txt", ["time", "v(bp)", "v(hp)", "v(vcm)", "v(done)",
                                                           "v(xafe.phase_b)", "v(xafe.tail)", "i(vsupply)",
                                                           "i(vlogic)", "v(xafe.xlatch.clk)"]
                               + [f"v({bit})" for bit in CODE_BITS])
     t = table["time"]
+    if sample and table["v(done)"][-1] < halt:
+        raise measure.MeasureError("the sample's transient ended before done had risen")
     done = measure.crossings(t, table["v(done)"], vddd / 2)
     if done.size == 0 or done[0] > ECHO_START:
         raise measure.MeasureError("done did not rise before the echo started")
@@ -205,11 +218,14 @@ def transient(folder, vdd, vddd):
     results = {"done_us": (t_done - RESET_RELEASE) * 1e6}
     results["transient_retried"] = retried
 
-    at_echo = np.searchsorted(t, ECHO_START)
+    read = t.size - 1 if sample else np.searchsorted(t, ECHO_START)
     code = 0
     for bit in CODE_BITS:
-        code = 2 * code + int(table[f"v({bit})"][at_echo] > vddd / 2)
+        code = 2 * code + int(table[f"v({bit})"][read] > vddd / 2)
     results["code"] = code
+    results["kickback_mv"] = kickback_during(t, table, vdd, t_done) * 1e3
+    if sample:
+        return results
 
     idle = (t_done + 0.2e-6, ECHO_START - 0.02e-6)
     if idle[1] - idle[0] < 0.1e-6:
@@ -225,7 +241,10 @@ def transient(folder, vdd, vddd):
     results["echo_mvpp"] = measure.peak_to_peak(t, bp, start, stop) * 1e3
     hp = table["v(hp)"] - table["v(vcm)"]
     results["ix_peak_ua"] = measure.peak_to_peak(t, hp, start, stop) / 2 / R2_NOMINAL * 1e6
+    return results
 
+
+def kickback_during(t, table, vdd, t_done):
     strobes = measure.crossings(t, table["v(xafe.phase_b)"], vdd / 2)
     strobes = strobes[(strobes > RESET_RELEASE + 0.4e-6) & (strobes < t_done)]
     # a balance ends the search early, so only one bit's six decisions are certain
@@ -235,8 +254,7 @@ def transient(folder, vdd, vddd):
     # across its own clock edge.
     fired = measure.crossings(t, table["v(xafe.xlatch.clk)"], vdd / 2)
     fired = fired[(fired > strobes[0]) & (fired < t_done)]
-    results["kickback_mv"] = kickback(t, bp, fired) * 1e3
-    return results
+    return kickback(t, table["v(bp)"], fired)
 
 
 def small_signal(folder, code, name, calibrating=False, noise=False, aid=True):
@@ -347,7 +365,7 @@ def main():
     vddd = ngspice.corner_value("vddd", 1.2)
     if not COSIM.exists():
         raise ngspice.SimulationError(f"{COSIM} is missing: run make cosim first")
-    results = transient(folder, vdd, vddd)
+    results = transient(folder, vdd, vddd, mismatch_sample())
     calibrated = small_signal(folder, results["code"], "calibrated", noise=True)
     shorted = small_signal(folder, results["code"], "shorted", calibrating=True)
     nominal = small_signal(folder, NOMINAL_CODE, "nominal")

@@ -1,6 +1,6 @@
 import pytest
 
-from analysis.ngspice import SimulationError, figures, noise_split, read_table
+from analysis.ngspice import SimulationError, figures, noise_split, read_table, run
 
 
 def test_figures_reads_named_lines():
@@ -59,3 +59,34 @@ def test_noise_split_fails_on_a_lost_device_or_a_garbled_line():
         noise_split(NOISE_LOG.replace("onoise_total = 5.0e-06\n", ""))
     with pytest.raises(SimulationError):
         noise_split("")
+
+
+HALTING_DECK = """halting transient
+Vramp ramp 0 PWL(0 0 1u 1)
+Rload ramp out 1k
+Cload out 0 1p
+.control
+set wr_singlescale
+set wr_vecnames
+stop when v(out) > 0.5
+tran 1n 2u
+wrdata out.txt v(out)
+{extra}
+quit 0
+.endc
+.end
+"""
+
+
+def test_run_accepts_a_halt_only_where_the_deck_asks_for_one(tmp_path):
+    log = run(HALTING_DECK.format(extra=""), tmp_path, "halt", halts=True)
+    assert "condition met" in log
+    last = read_table(tmp_path / "out.txt", ["time", "v(out)"])["time"][-1]
+    assert 0.49e-6 < last < 0.52e-6
+    with pytest.raises(SimulationError):
+        run(HALTING_DECK.format(extra=""), tmp_path, "unasked")
+
+
+def test_run_still_fails_on_an_error_in_a_halting_deck(tmp_path):
+    with pytest.raises(SimulationError):
+        run(HALTING_DECK.format(extra="let broken = missing_vector + 1"), tmp_path, "broken", halts=True)

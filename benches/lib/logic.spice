@@ -1,5 +1,4 @@
-* The deck that includes this file defines .model tune_model d_cosim at top
-* level and includes the kit's standard cells.
+* The deck that includes this file defines .model tune_model d_cosim at top level.
 .subckt logic clk rst_n decision code5 code4 code3 code2 code1 code0 ph2 ph1 ph0 pol inj_en latch_en done track vddd vss
 
 * inputs
@@ -14,41 +13,13 @@ atune [clk rst_n_logic decision_logic]
 +  code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic] tune_model
 
 * outputs
+* The bridges drive the lines with 0.1 ns edges. The kit's inverter pairs that stood behind them were a
+* seventh of the frontend transient's transistors. The timing bench keeps them on the phase lines, whose
+* edges it measures.
 aoutputs [track_logic done_logic latch_en_logic inj_en_logic pol_logic ph2_logic ph1_logic ph0_logic
 + code5_logic code4_logic code3_logic code2_logic code1_logic code0_logic]
-+ [track_bridge done_bridge latch_en_bridge inj_en_bridge pol_bridge ph2_bridge ph1_bridge ph0_bridge
-+  code5_bridge code4_bridge code3_bridge code2_bridge code1_bridge code0_bridge] logic_output
++ [track done latch_en inj_en pol ph2 ph1 ph0 code5 code4 code3 code2 code1 code0] logic_output
 .model logic_output dac_bridge out_low=0 out_high={vddd} out_undef={vddd/2} t_rise=0.1n t_fall=0.1n
-
-* output buffers
-xtrack_first track_middle track_bridge vddd vss sg13g2_inv_1
-xtrack_second track track_middle vddd vss sg13g2_inv_1
-xdone_first done_middle done_bridge vddd vss sg13g2_inv_1
-xdone_second done done_middle vddd vss sg13g2_inv_1
-xlatch_en_first latch_en_middle latch_en_bridge vddd vss sg13g2_inv_1
-xlatch_en_second latch_en latch_en_middle vddd vss sg13g2_inv_1
-xinj_en_first inj_en_middle inj_en_bridge vddd vss sg13g2_inv_1
-xinj_en_second inj_en inj_en_middle vddd vss sg13g2_inv_1
-xpol_first pol_middle pol_bridge vddd vss sg13g2_inv_1
-xpol_second pol pol_middle vddd vss sg13g2_inv_1
-xph2_first ph2_middle ph2_bridge vddd vss sg13g2_inv_1
-xph2_second ph2 ph2_middle vddd vss sg13g2_inv_1
-xph1_first ph1_middle ph1_bridge vddd vss sg13g2_inv_1
-xph1_second ph1 ph1_middle vddd vss sg13g2_inv_1
-xph0_first ph0_middle ph0_bridge vddd vss sg13g2_inv_1
-xph0_second ph0 ph0_middle vddd vss sg13g2_inv_1
-xcode5_first code5_middle code5_bridge vddd vss sg13g2_inv_1
-xcode5_second code5 code5_middle vddd vss sg13g2_inv_1
-xcode4_first code4_middle code4_bridge vddd vss sg13g2_inv_1
-xcode4_second code4 code4_middle vddd vss sg13g2_inv_1
-xcode3_first code3_middle code3_bridge vddd vss sg13g2_inv_1
-xcode3_second code3 code3_middle vddd vss sg13g2_inv_1
-xcode2_first code2_middle code2_bridge vddd vss sg13g2_inv_1
-xcode2_second code2 code2_middle vddd vss sg13g2_inv_1
-xcode1_first code1_middle code1_bridge vddd vss sg13g2_inv_1
-xcode1_second code1 code1_middle vddd vss sg13g2_inv_1
-xcode0_first code0_middle code0_bridge vddd vss sg13g2_inv_1
-xcode0_second code0 code0_middle vddd vss sg13g2_inv_1
 
 * wire estimates, route from the logic to the shifters
 ctrack_wire track vss 5f

@@ -170,11 +170,11 @@ rules of our own, prints `signoff/pending`, and runs `signoff run` on each confi
 
 | bench | kind | figures |
 |---|---|---|
-| frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, shorted_centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa with its split by block and its five largest devices, tail_v, ix_peak_ua, kickback_mv, runtime_s, and transient_retried, which is 1 when the transient had to be run again with a smaller largest step |
+| frontend | command, `benches/frontend.py` | done_us, code, centre_mhz, shorted_centre_mhz, precal_mhz, q, peak_mhz, thd_pct, echo_mvpp, idd_ma, noise_pa with its split by block and its five largest devices, tail_v, ix_peak_ua, kickback_mv, runtime_s, and transient_retried, which is 1 when the transient had to be run again with a smaller largest step. A mismatch sample, whose rows judge only the calibrated centre, stops its transient when done has risen and prints no echo, idle current or THD |
 | trim | deck, `benches/trim.sp` | step_pct, low_mhz, high_mhz |
 | dvcc | deck, `benches/dvcc.sp` | phase_margin_deg |
 | loop | deck, `benches/loop.sp`, in `signoff/core.toml` | phase_margin_deg of the X follower loop in the drawn core alone, on its extracted netlist, and unity_mhz |
-| offset | deck, `benches/offset.sp` | offset_mv, bp_offset_mv, and decision_end, the decision at the end of the ramp |
+| offset | deck, `benches/offset.sp` | offset_mv, in steps of 0.15 mV within 2 mV of zero and of 0.6 mV outside, bp_offset_mv, and decision_end, the decision at the end of the ramp |
 | timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
 | aid | command, `benches/aid.py`, in `benches/aid.toml` outside CI | the change of centre, peak, Q and noise that the DC path on lp and bp makes at codes 0, 22 and 63, in % |
