@@ -45,7 +45,8 @@ Rdc_bp bp vcm 1G
 * so the deck goes there first. That took a third off its time with the same centres to the last digit.
 * Each gmin step gets 10 iterations before it is retried with a smaller change of gmin. That took a third
 * off the iterations again at typical. At the four corners the range ends stayed the same to the printed
-* digit and the largest step moved by at most 0.0002 %.
+* digit and the largest step moved by at most 0.0002 %. At fast_cold five points then fail both kinds of
+* gmin stepping and are found by source stepping.
 .options noopiter itl2=10
 
 * code bits

@@ -48,7 +48,7 @@ The other blocks are schematics with wire estimates.
      - 7.12 pA/rtHz
      - 7.22 pA/rtHz
    * - THD and swing of the echo (frontend)
-     - 1.02 %, 236.7 mV
+     - 1.02 %, 236.6 mV
      - 0.37 %, 124.7 mV
      - 0.44 %, 165.4 mV
    * - Largest step, code 0, code 63 (trim)
@@ -56,20 +56,20 @@ The other blocks are schematics with wire estimates.
      - 1.02 %, 3.623 MHz, 5.375 MHz
      - 1.16 %, 4.100 MHz, 6.079 MHz
    * - X follower phase margin (dvcc)
-     - 64.8 deg
-     - 62.6 deg
-     - 62.6 deg
+     - 64.7 deg
+     - 62.4 deg
+     - 62.5 deg
    * - delay_ns and skew_ns (timing)
-     - 0.168 ns, +0.001 ns
+     - 0.170 ns, +0.003 ns
      - 0.253 ns, -0.113 ns
-     - 0.218 ns, -0.070 ns
+     - 0.220 ns, -0.068 ns
    * - Offset at the latch input, code 63 (offset)
-     - 0.64 mV
-     - 1.53 mV
-     - 0.64 mV
+     - 0.53 mV
+     - 1.43 mV
+     - 0.68 mV
 
 Every figure meets the limits that the specification sets for the corners, and every search ran all six bits.
-The offset at fast_slow_passives, 1.53 mV in the single nominal run, lies above the project's rows for typical
+The offset at fast_slow_passives, 1.43 mV in the single nominal run, lies above the project's rows for typical
 (1.3 mV) and the slow corners (0.7 mV), which do not apply at this crossing. In an earlier run on the schematic,
 1.41 mV of the 1.38 mV found there was the change of bp's own level from code 22 to code 63, the same cause as
 that of the offset rows in ``signoff/pending``. This run did not split it. The search there ended at 5.056 MHz,

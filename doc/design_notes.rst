@@ -168,11 +168,11 @@ Sign-off over its 30 minutes with the drawn core
 
 Sign-off time counted in iterations
    A second whole .ci/run of the same design took 2252 s. Single runs on the shared machine did not track their work, and a sample's transient with a quarter fewer time points took as long as before, so the changes below were judged by ngspice's own counts of Newton iterations and time points.
-   The trim deck spent 97 % of its time on its 66 operating points, each found by dynamic gmin stepping from the zero start in about 1000 iterations at typical. Nodesets on all 449 nodes from the point at code 22 did not help, since gmin stepping starts from zero again. Source stepping took 374 iterations for one point but failed at code 8 at typical and slow_cold, where the transient fallback ended in nan. Ten iterations for each gmin step in place of fifty (itl2) took the deck from 66970 iterations to 43607 at typical, with the same range ends at the four corners and a largest step 0.0002 % apart at slow_cold. That also shortens the planted DAC fault, which reruns the trim deck after the rows.
+   The trim deck spent 97 % of its time on its 66 operating points, each found by dynamic gmin stepping from the zero start in about 1000 iterations at typical. Nodesets on all 449 nodes from the point at code 22 did not help, since gmin stepping starts from zero again. Source stepping took 374 iterations for one point but failed at code 8 at typical and slow_cold, where the transient fallback ended in nan. Ten iterations for each gmin step in place of fifty (itl2) took the deck from 66970 iterations to 43607 at typical, with the same range ends at the four corners and a largest step 0.0002 % apart at slow_cold. At fast_cold five points then failed both kinds of gmin stepping and were found by source stepping, with the same figures. That also shortens the planted DAC fault, which reruns the trim deck after the rows.
    The offset bench ramped its probe by 0.15 mV a strobe over 80 strobes from -6 to 6 mV. It now steps by 0.15 mV within 2 mV of zero, where the rows' limits lie, and by 0.6 mV outside, and it starts 1.5 us earlier, since its operating point is already the settled state with track high. That is 9 us of simulated time in place of 18.6 us. The shift alone left the offsets of two samples at slow_cold and two at typical the same to the printed digit. Against the old ramp they moved by up to one step, as the strobes now fall on another grid of probe levels.
    In the frontend transient the kit's inverter pairs behind the logic's bridges were 56 of its about 400 transistors. Without them the first 5 us at typical took 5 % fewer iterations, each on a seventh fewer transistors, with the same code at every step of the search. The four corners gave the same codes, and centre, Q, noise and THD to four digits, with the kickback within 0.003 mV. The bridges now drive the lines, and the timing bench keeps the pairs on the phase lines, whose edges it measures. A mismatch sample's rows judge only the calibrated centre, so its transient now stops when done has risen, which left 27321 of 37171 time points at slow_hot sample 1 with the same code and centre.
    Three changes to the frontend transient did not serve. A 1 ns largest step stopped at 2.29 us at slow_cold and 2.49 us at fast_cold, 4 to 5 ns after a clock edge, where the strobe replica's first inverter switches. A copy of that inverter's output on a 1 kOhm, 1 pF load, which drew nothing from the latch, carried both past that point, but with it a 1 ns step stopped at 5.79 us and a 2 ns step at 7.56 us at typical. A trtol of 3 in place of the 1 that ngspice sets in any deck with XSPICE devices stopped at typical and fast_cold and changed the final code at slow_hot from 57 to 58. Looser abstol and vntol saved at most 7 % of the iterations. The largest step stays at 0.5 ns.
-   The timing bench's aperture runs at a 50 ps largest step in place of 10 ps gave the same latch instant at typical, slow_cold and fast_cold and one 1.5 ps later at slow_hot, within the bisection's 2 ps. Its tone runs now measure from the second phase b edge in place of the third, which moved the injector delay by under 0.1 ps.
+   At a 50 ps largest step in place of 10 ps, the timing bench's aperture runs gave the same latch instant at typical, slow_cold and fast_cold and one 1.5 ps later at slow_hot, within the bisection's 2 ps. Its tone runs now measure from the second phase b edge in place of the third, which moved the injector delay by under 0.1 ps. With all of these changes the whole .ci/run took 1035 s on a clean clone on eight cores, against 2101 s and 2252 s in the two whole runs before them, and the frontend runs in it took 139 to 280 s each, against 271 to 474 s in the first of those.
 
 Time points printed at eight digits
    The frontend bench failed at the ss, bcs, 0 C crossing with an abscissa that was not strictly increasing. numdgt 8 printed two time points near 2.6 us as the same number. The transient and small-signal decks now print twelve digits.

@@ -78,9 +78,10 @@ Findings on the first plan
      - About 24 full transients at a 10 minute cap fill the CI target.
      - minor
      - A 5 minute cap on a frontend transient and faults aimed at short benches.
-     - ``.ci/run`` prints its own run time. With the extracted core in every bench it took 2101 s on a clean
-       clone, over its 30 minutes, and the frontend bench prints its run time (``runtime_s``), 271 to 474 s a run
-       in that run against the 5 minute cap. Both stand in the pending list.
+     - ``.ci/run`` prints its own run time. With the extracted core in every bench it first took 2101 s on a
+       clean clone. After the changes that the design notes record under the sign-off time, it took 1035 s on
+       a clean clone on eight cores, and the frontend bench's runs, which print their run time
+       (``runtime_s``), took 139 to 280 s each against the 5 minute cap.
 
 Cases from the second review
 ----------------------------

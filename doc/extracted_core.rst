@@ -72,9 +72,9 @@ latch whose second stage goes idle at done, and both carry the DC path on lp and
      - 0.628 / 0.646
      - 0.337 / 0.343
    * - Step at bp across the strobe, mV (frontend)
-     - 0.109 / 0.080
-     - 0.049 / 0.032
-     - 0.062 / 0.039
+     - 0.108 / 0.080
+     - 0.049 / 0.029
+     - 0.062 / 0.037
      - 0.221 / 0.160
    * - Largest centre step, % (trim)
      - 1.191 / 1.169
@@ -97,10 +97,10 @@ latch whose second stage goes idle at done, and both carry the DC path on lp and
      - 54.4 / 64.5
      - 54.5 / 63.2
    * - Offset at the latch input, code 63, mV (offset)
-     - 0.935 / 0.935
-     - 0.638 / 0.638
-     - 0.340 / 0.340
-     - 1.084 / 1.084
+     - 0.979 / 0.979
+     - 0.530 / 0.680
+     - 0.380 / 0.380
+     - 1.129 / 1.129
 
 At a fixed code the extracted core's centre lies about 2 % lower than the schematic's, at the range ends and at
 code 22 alike, and the search makes it up with two to five codes more. The calibrated centre moves by at
@@ -109,4 +109,5 @@ node A than Rz was chosen to cancel, and the peak stays within 5.132 to 5.168 MH
 5.2 MHz. The X follower's phase margin gains about 9 degrees, as the loop bench of the drawn core alone showed
 (62.9 to 65.3 degrees). The extracted core draws 6 to 18 uA more from the supply at the higher codes that it
 calibrates to. Noise, THD and swing move by under 0.1 pA/rtHz, 0.12 percentage points and 8 mV. The nominal offset at
-the latch input is unchanged to the printed digit.
+the latch input is the same at three corners and one step of the offset bench's probe (0.15 mV) higher at
+slow_cold.

@@ -32,7 +32,9 @@ Every figure below comes from the whole `signoff run` of `.ci/run` on a clean cl
 fingers merged, and the other blocks are schematics with wire estimates. The value column is the typical corner
 (tt, 3.3 V, 27 C), and the worst column is the worst of the four corners (typical, slow_cold, slow_hot, fast_cold)
 with the corner named, or the range over the mismatch samples where the row has them. Rows that are not met stand
-in `signoff/pending` with their best figures. `doc/extracted_core.rst` sets each figure of the four corners on the
+in `signoff/pending` with their best figures. The sign-off's own table marks every row of the whole front end
+'on the schematic', since the blocks around the core are schematics, while the netlist of each of its runs
+(`cells.spice` in the run's folder) holds the core as extracted by the project. `doc/extracted_core.rst` sets each figure of the four corners on the
 core's schematic beside the extracted one.
 
 | figure | limit | typical | worst | run |
@@ -56,8 +58,8 @@ core's schematic beside the extracted one.
 | X follower phase margin, whole front end | at least 45 deg | 64.0 deg | 63.2 deg, fast_cold | dvcc, extracted core |
 | X follower phase margin, core alone | at least 45 deg | 63.8 deg | 62.9 deg, fast_cold | loop, extracted core without the merge |
 | latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.255 ns | 0.318 ns, slow_cold | timing, schematic |
-| latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.036 ns | +0.150 ns at slow_cold, -0.157 ns at fast_cold | timing, schematic |
-| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | 0.041 to 1.532 mV (missed) | 0.041 to 1.085 mV, slow_cold (missed) | offset, extracted core |
+| latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.036 ns | +0.151 ns at slow_cold, -0.157 ns at fast_cold | timing, schematic |
+| offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | -0.071 to 1.429 mV (missed) | -0.220 to 1.130 mV, slow_cold (missed), -0.520 to 0.830 mV, slow_hot (missed) | offset, extracted core |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
 
 After done the latch's first stage stays biased, so that the load on bp does not change, and its second stage and
@@ -166,7 +168,9 @@ compare the DC path on lp and bp with none on the core's schematic at the four c
     make aid-check
 
 `.ci/run` installs what it needs, builds the cosimulation library, the layout and the merged netlist, runs the tests and the kit's
-rules of our own, prints `signoff/pending`, and runs `signoff run` on each configuration in `signoff/`.
+rules of our own, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its
+own run time. On a clean clone of this state it took 1035 s on a machine with eight cores, and each frontend
+run in it took 139 to 280 s (`runtime_s`).
 
 | bench | kind | figures |
 |---|---|---|
