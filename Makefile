@@ -5,7 +5,8 @@ PYTHON_EXE ?= $(PYTHON)
 
 COSIM := build/cosim/tune_cosim.so
 
-.PHONY: build test cosim layout extract kit-rules logic frontend crossings aid-check signoff clean
+.PHONY: build test cosim layout extract kit-rules logic frontend crossings aid-check model-noise model-thd \
+	model-mismatch signoff clean
 
 build: cosim layout extract
 
@@ -66,6 +67,35 @@ aid-check: cosim
 			> build/aid/$$corner.log 2>&1 || { echo "aid failed at $$corner"; status=1; }; \
 		grep -h -E "^(row |aid )" build/aid/$$corner.log || true; \
 	done; exit $$status
+
+# records made with the model outside CI, each at the corners named
+define record
+	rm -rf build/records/$(1)
+	mkdir -p build/records/$(1)
+	status=0; for corner in $(2); do \
+		signoff sim benches/records.toml $(1) --corner $$corner --samples 0 \
+			> build/records/$(1)/$$corner.log 2>&1 || { echo "$(1) failed at $$corner"; status=1; }; \
+		grep -h -E "^(row |$(1) )" build/records/$(1)/$$corner.log || true; \
+	done; exit $$status
+endef
+
+model-noise: cosim extract
+	$(call record,model_noise_spectrum,typical)
+
+model-thd: cosim extract
+	$(call record,model_thd,typical fast_cold)
+
+# the calibrated centre over 1000 draws fitted to sixteen mismatch samples of the block runs at typical
+MISMATCH := build/records/model_mismatch
+model-mismatch: cosim extract
+	rm -rf $(MISMATCH)
+	mkdir -p $(MISMATCH)
+	signoff sim benches/records.toml model_mismatch --corner typical --samples 0 --out $(MISMATCH)/nominal \
+		> $(MISMATCH)/nominal.log 2>&1
+	signoff sim benches/records.toml model_mismatch --corner typical --samples 16 -j 4 --out $(MISMATCH)/samples \
+		> $(MISMATCH)/samples.log 2>&1
+	python3 benches/model_mismatch_draws.py $(MISMATCH)/nominal/spec/model_mismatch/typical/model_mismatch/parameters.json \
+		$(MISMATCH)/samples/spec/model_mismatch/typical_sample_*/model_mismatch/parameters.json | tee $(MISMATCH)/draws.txt
 
 signoff: cosim extract
 	signoff run signoff/frontend.toml

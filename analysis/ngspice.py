@@ -128,15 +128,24 @@ def read_table(path, columns):
 # a device's total line: a kit MOS or rppd inside a subcircuit, or a bench element at the top
 NOISE_TOTAL = re.compile(r"^onoise_total_(?:n\.(?P<path>\S+)\.n(?:sg13_(?:hv|lv)_[np]mos|r1)|(?P<top>[a-z][a-z0-9]*))"
                          r"\s*=\s*(?P<value>\S+)\s*$")
+# one noise source of a kit device, such as idid of a MOSFET or the body thermal noise of a resistor
+NOISE_SOURCE = re.compile(r"^onoise_total_n\.(?P<path>\S+)\.n(?:sg13_(?:hv|lv)_[np]mos|r1)_(?P<source>[^=]*?)"
+                          r"\s*=\s*(?P<value>\S+)\s*$")
 NOISE_SUM = re.compile(r"^(?P<kind>[io])noise_total\s*=\s*(?P<value>\S+)\s*$")
+# the same lines of a spectral plot at one frequency, in V/rtHz
+NOISE_DENSITY = re.compile(r"^onoise_(?:n\.(?P<path>\S+)\.n(?:sg13_(?:hv|lv)_[np]mos|r1)|(?P<top>[a-z][a-z0-9]*))"
+                           r"\s*=\s*(?P<value>\S+)\s*$")
 
 
 def noise_split(log, tolerance=0.02):
     """Output noise of each device from 'print all' of an integrated noise plot, with the two totals.
 
+    A kit device's own total line carries a part that ngspice's output total leaves out, up to the device's
+    whole noise where little of it reaches the output, so a kit device's noise is the sum of its sources.
     The devices' squares must add up to the output total within tolerance, so a lost or unparsed line fails.
     """
     devices = {}
+    sources = {}
     totals = {}
     for line in log.splitlines():
         try:
@@ -152,10 +161,19 @@ def noise_split(log, tolerance=0.02):
                 if name in devices:
                     raise SimulationError(f"noise of {name} printed twice")
                 devices[name] = float(match.group("value"))
+                continue
+            match = NOISE_SOURCE.match(line)
+            if match:
+                value = float(match.group("value"))
+                sources.setdefault(match.group("path"), []).append(value * value)
         except ValueError as error:
             raise SimulationError(f"unparsed noise line: {line.strip()}") from error
     if set(totals) != {"i", "o"} or not devices:
         raise SimulationError("no integrated noise totals in the log")
+    if set(sources) - set(devices):
+        raise SimulationError(f"noise sources of devices without a total: {sorted(set(sources) - set(devices))}")
+    for name in sources:
+        devices[name] = math.sqrt(sum(sources[name]))
     output = totals["o"]
     if not output > 0 or not totals["i"] > 0:
         raise SimulationError("integrated noise total is not positive")
@@ -163,3 +181,50 @@ def noise_split(log, tolerance=0.02):
     if abs(math.sqrt(square_sum) / output - 1) > tolerance:
         raise SimulationError(f"device noise adds to {math.sqrt(square_sum):.4g} against a total of {output:.4g}")
     return devices, output, totals["i"]
+
+
+def noise_densities(log, tolerance=0.02):
+    """Output noise density of each device from 'print all' of a spectral noise plot at one frequency.
+
+    Over a band, ngspice fits a power law between points, which overflowed on the densities at rounding level
+    of the drawn core's dummy devices and read nan. At one frequency there is no fit. The devices' squares must
+    add up to the output density within tolerance, so a lost or unparsed line fails.
+    """
+    devices = {}
+    output = None
+    for line in log.splitlines():
+        match = NOISE_DENSITY.match(line)
+        if not match:
+            continue
+        name = match.group("path") or match.group("top")
+        try:
+            value = float(match.group("value"))
+        except ValueError as error:
+            raise SimulationError(f"unparsed noise line: {line.strip()}") from error
+        if not math.isfinite(value) or value < 0:
+            raise SimulationError(f"noise density of {name} reads {value}")
+        if name == "spectrum":
+            if output is not None:
+                raise SimulationError("output noise density printed twice")
+            output = value
+        elif name in devices:
+            raise SimulationError(f"noise density of {name} printed twice")
+        else:
+            devices[name] = value
+    if output is None or not devices:
+        raise SimulationError("no noise densities in the log")
+    if not output > 0:
+        raise SimulationError("output noise density is not positive")
+    square_sum = sum(value * value for value in devices.values())
+    if abs(math.sqrt(square_sum) / output - 1) > tolerance:
+        raise SimulationError(f"device noise adds to {math.sqrt(square_sum):.4g} against a density of {output:.4g}")
+    return devices, output
+
+
+def print_figures(figures):
+    """Print a bench's figures as 'name = value' lines; a figure that is not a finite number fails."""
+    for name, value in figures.items():
+        if not math.isfinite(float(value)):
+            raise SimulationError(f"{name} is not a number")
+    for name, value in figures.items():
+        print(f"{name} = {float(value):.6g}")

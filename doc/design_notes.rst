@@ -179,3 +179,56 @@ Time points printed at eight digits
 
 Trim deck with Rz in circuit
    With Rz in the core the trim deck first ran with inj_en low, so Rz was in circuit while the search runs with it shorted. The top of the range then read about 0.5 % higher at slow_hot than the search can reach. The deck now holds inj_en high with the injector's bias line at 0 V, as the frontend's shorted deck does.
+
+Model
+-----
+
+Block runs held in memory
+   The first model bench ran the core's ports at 64 codes in one deck, and ngspice kept every analysis's plot
+   of the extracted core's nodes, so the deck reached 3.8 GB. Each analysis now saves only the port currents
+   and the X node and destroys its plots once written, and the deck stays at about 25 MB.
+
+Appended records from an earlier run
+   The block runs append each analysis to one file a port. A second run in the same folder read the first run's
+   rows as well, and the ota's gm came out as 320 uS at code 22 in place of 221 uS. Each run now empties its
+   files first.
+
+Device noise that did not add up
+   The model takes each block's noise as short-circuit currents at A, B and Z. ngspice's list of device noise
+   added up to 4500 times its own output total there, since each kit device's total line carries a part that the
+   output total leaves out, up to the device's whole noise voltage where little of it reaches the output. A CCVS
+   on the holding source and a VCVS across a 1 Ohm sense resistor without noise gave the same. A sense gain of
+   1e12 V/A hid that part, but its operating point failed at fast_cold. The noise split now adds each kit
+   device's own sources, which add up to ngspice's output total to twelve digits at typical on the schematic core,
+   and the frontend bench's split by block is read the same way.
+
+Noise outputs out of order
+   Six noise analyses in one deck, each marked by an echo line, printed their lists in another order than their
+   marks, so a block's noise was read from the wrong output. Each output now has a deck of its own.
+
+Centre 0.5 % low without vcm's feed
+   The first model held A, B and Z against vcm and left the bench's 20 Ohm feed of vcm out. Its centre at code
+   63 read 0.54 % below the transistors' at typical, and its final code at slow_hot was 60 against their 57. With
+   vcm fed ideally, the transistors' centre at code 63 fell from 6.041 to 6.007 MHz, where the model read 6.008 MHz.
+   vcm is now a fourth node of the node equations, the core's block runs hold it as a port, and the feed is
+   counted with the surroundings. The model's centre at codes 0, 22 and 63 then agreed with the transistors'
+   within 0.005 % at slow_hot.
+
+Tone from the timing bench
+   With vcm in place the final code at slow_hot was still 60, a balance inside the dead zone. Through codes 56 to
+   60 the model's bp at the latch instant sat about 0.5 mV below the transistors' bp in the search transient. Its
+   fundamental lagged theirs by 0.19 degrees and its 7th and 9th harmonics by 5 and 8 degrees, while its
+   transimpedance agreed with the transistors' within 0.02 degrees up to 40 MHz. The tone came from the timing
+   bench's injector, with its own phase lines, into 4.8 kOhm and 1.3 pF. It is now the current into node A held
+   at vcm's level, made by the afe without its core, whose phase lines and loads are the front end's. Its
+   fundamental then led the old one by 0.28 degrees and the final code at slow_hot became 58 (model bench,
+   extracted core, single-corner runs).
+
+
+Noise read over a band
+   The model's noise runs first integrated each output over 4.99 to 5.01 MHz, as the frontend bench does. On the
+   extracted core at typical that read nan at 1.724 and 8.835 MHz in the noise spectrum record, where ngspice's
+   power-law fit between the band's points overflowed on the densities at rounding level of the core's dummy
+   capacitors and resistor bars. The runs now read each device's density at one frequency, where no fit is made.
+   The frontend bench's .noise at 5 MHz still integrates over its band, and it has not met the case at the four
+   corners.

@@ -218,8 +218,8 @@ Findings on the drawn core and the model's plan
 
 The state with the core drawn and signed off alone was run whole, the frontend bench was run on the extracted
 core, and the trim deck's operating points on the extracted core were tried at typical and fast_cold. The plan of
-the model was then read against the circuit as built. DR22 and DR28 concern the circuit and are closed here. DR23
-to DR27 concern the model, which is not built, and stay open with it in ``signoff/pending``.
+the model was then read against the circuit as built. DR22 and DR28 concern the circuit, and DR23 to DR27 the
+model, which ``doc/model.rst`` describes.
 
 .. list-table::
    :header-rows: 1
@@ -249,33 +249,47 @@ to DR27 concern the model, which is not built, and stay open with it in ``signof
      - blocker
      - Project rows on figures that the loop cannot hide: the model's centre at codes 0, 22 and 63 against
        the trim deck, its final code and its Q against the transistors'.
-     - Not covered yet, as the model is not built. Listed as pending with the model.
+     - Covered. The project rows ``model_range`` (the model's centre at codes 0, 22 and 63 against the
+       transistors' with Rz shorted, within 1 %), ``model_code`` (within one code) and ``model_q`` (within 5 %
+       at the transistors' final code) run at every corner beside ``model_agreement`` (model bench, extracted
+       core, whole run).
    * - DR24
      - The model has no input for bp's load or for the terms that survive the loop. Without the 1.3 pF beyond
        C2 on bp the model ends 6.8 % above the transistors at fast_cold.
      - major
      - Each input from a block run at the same corner: the admittance at bp and node A, the latch instant,
        the tone's harmonics, gm at the tone, bp's level against code and the switch's resistance.
-     - Not covered yet, as the model is not built. Listed as pending with the model.
+     - Covered. The model bench measures each input at the same corner (``doc/model.rst`` lists the block
+       runs) and prints every term per corner. The admittance that the rest of the front end and the bench add
+       at A and Z comes from the afe without its core, in the search's state and after done.
    * - DR25
      - The agreement figure was bounded at one end only, so a model 6.4 % low would pass.
      - major
      - The figure is the magnitude of the model's error against the transistors' calibrated small-signal
        deck at their own final code, and the locked row has a minimum of -3 % as well.
-     - The locked row ``model_agreement``, copied unchanged. Its bench is not built yet and the row is
-       pending.
+     - The locked row ``model_agreement``, copied unchanged, holds ``centre_error_pct``, the magnitude of
+       the error against the calibrated deck at the transistors' own final code. The tests of
+       ``model/compare.py`` check a known answer, both orders and a zero reference, and those of
+       ``model/parameters.py`` a missing or garbled parameter.
    * - DR26
      - No planted fault can move the only model figure, and a fault on it reruns four search transients.
      - major
      - The model prints figures of its own from block runs only, and the model fault is a block slip that
        moves one of them, such as the injector's middle cell at the outer cells' width.
-     - Not covered yet. The fault waits for the model and is listed as pending.
+     - Covered. The terms bench runs the block runs and the model alone, about two minutes a corner, and
+       prints the model's own figures. The fault ``injector_middle_width`` draws the injector's middle cell at
+       the outer cells' width. It brings back the 3rd and 5th harmonics at 5.7 % and 3.4 % of the fundamental
+       and takes the harmonic term from +0.36 % to -0.42 % at typical, so the project row ``harmonic_term``
+       (0 to 1.1 %, the plan's range) fails (terms bench, extracted core, single-corner runs with and without
+       the patch).
    * - DR27
      - The model has no noise inputs. From gm, R1 and R2 alone it gives 4.8 pA/rtHz against 6.71 from .noise.
      - major
      - Each block's noise density from a .noise split by block at the same corner, with a project row on the
        model's total within 10 % of the calibrated deck's.
-     - Not covered yet, as the model is not built. The frontend bench already prints the split by block.
+     - Covered. Each block's noise is taken as short-circuit currents into A, B and Z with their cross
+       spectra, and the project row ``model_noise`` holds the model's total within 10 % of the calibrated
+       deck's .noise at the transistors' final code at every corner.
    * - DR28
      - The latch preamplifier's second stage and storage level stayed biased after calibration, about
        25 uA at typical.

@@ -1,6 +1,6 @@
 import pytest
 
-from analysis.ngspice import SimulationError, figures, noise_split, read_table, run
+from analysis.ngspice import SimulationError, figures, noise_densities, noise_split, read_table, run
 
 
 def test_figures_reads_named_lines():
@@ -50,6 +50,17 @@ def test_noise_split_reads_each_device_once():
     assert (output, total) == (5.0e-06, 2.0e-09)
 
 
+def test_noise_split_adds_the_sources_of_a_kit_device():
+    # a device total line with an extra part, as ngspice prints it where little of a device reaches the output
+    log = NOISE_LOG.replace("onoise_total_n.xafe.xcore.xr1.nr1 = 3.0e-06", "onoise_total_n.xafe.xcore.xr1.nr1 = 6.0e-04")
+    log = log.replace("nr1_body thermal noise = 3.0e-06\n", "nr1_body thermal noise = 1.8e-06\n"
+                      "onoise_total_n.xafe.xcore.xr1.nr1_end 1 resistance thermal noise = 2.4e-06\n")
+    devices, output, _ = noise_split(log)
+    assert devices["xafe.xcore.xr1"] == pytest.approx(3.0e-06)
+    with pytest.raises(SimulationError):
+        noise_split(log.replace("onoise_total_n.xafe.xcore.xr1.nr1_end 1 resistance thermal noise = 2.4e-06\n", ""))
+
+
 def test_noise_split_fails_on_a_lost_device_or_a_garbled_line():
     with pytest.raises(SimulationError):
         noise_split(NOISE_LOG.replace("onoise_total_n.xafe.xcore.xr1.nr1 = 3.0e-06\n", ""))
@@ -90,3 +101,41 @@ def test_run_accepts_a_halt_only_where_the_deck_asks_for_one(tmp_path):
 def test_run_still_fails_on_an_error_in_a_halting_deck(tmp_path):
     with pytest.raises(SimulationError):
         run(HALTING_DECK.format(extra="let broken = missing_vector + 1"), tmp_path, "broken", halts=True)
+
+
+SPOT_LOG = """Circuit: model core ports
+inoise_spectrum = 1.0e-20
+onoise_spectrum = 5.000000000000e+00
+onoise_n.xcore.x71.nsg13_hv_nmos = 3.000000000000e+00
+onoise_n.xcore.x71.nsg13_hv_nmos_idid = 2.900000000000e+00
+onoise_n.xcore.x95.nr1 = 0.000000000000e+00
+onoise_n.xcore.x95.nr1_body thermal noise = 0.000000000000e+00
+onoise_r.xcore.x4.r1 = 1.0e-30
+onoise_rcommon = 4.000000000000e+00
+"""
+
+
+def test_noise_densities_of_devices():
+    devices, output = noise_densities(SPOT_LOG)
+    assert output == 5.0
+    assert devices == {"xcore.x71": 3.0, "xcore.x95": 0.0, "rcommon": 4.0}
+
+
+def test_noise_densities_that_do_not_add_up_fail():
+    with pytest.raises(SimulationError):
+        noise_densities(SPOT_LOG.replace("onoise_rcommon = 4.0", "onoise_rcommon = 1.0"))
+    with pytest.raises(SimulationError):
+        noise_densities(SPOT_LOG.replace("onoise_rcommon = 4.000000000000e+00", "onoise_rcommon = -nan"))
+    with pytest.raises(SimulationError):
+        noise_densities(SPOT_LOG + "onoise_spectrum = 5.0\n")
+    with pytest.raises(SimulationError):
+        noise_densities("")
+
+
+def test_figures_print_only_when_all_are_numbers(capsys):
+    from analysis.ngspice import print_figures
+    print_figures({"code": 23, "centre_mhz": 5.02779})
+    assert capsys.readouterr().out == "code = 23\ncentre_mhz = 5.02779\n"
+    with pytest.raises(SimulationError):
+        print_figures({"code": 23, "centre_mhz": float("nan")})
+    assert capsys.readouterr().out == ""

@@ -66,9 +66,9 @@ After done the latch's first stage stays biased, so that the load on bp does not
 storage level are off. The supply current after done fell by 23 uA at typical with that change (0.446 to
 0.423 mA, frontend, schematic, single-corner runs before and after).
 
-The specification's crossings outside the four corners are recorded in `doc/crossings.rst`. The model and the
-flow of the logic are not built yet. Their rows are in `signoff/pending`, and the findings of the design review are
-in `doc/design_review.rst`.
+The specification's crossings outside the four corners are recorded in `doc/crossings.rst`, and the model with its
+records in `doc/model.rst`. The flow of the logic is not built yet. Its rows are in `signoff/pending`, and the
+findings of the design review are in `doc/design_review.rst`.
 
 ## Layout
 
@@ -161,6 +161,10 @@ Draw the core and measure the kit's rules of our own on it (the layout needs a P
 
     make layout kit-rules
 
+Make the records that use the model, outside CI (`doc/model.rst` holds their results):
+
+    make model-noise model-thd model-mismatch
+
 Write the drawn core's netlist with its fingers merged, which every bench of the whole front end simulates, and
 compare the DC path on lp and bp with none on the core's schematic at the four corners (outside CI):
 
@@ -181,6 +185,9 @@ run in it took 139 to 280 s (`runtime_s`).
 | offset | deck, `benches/offset.sp` | offset_mv, in steps of 0.15 mV within 2 mV of zero and of 0.6 mV outside, bp_offset_mv, and decision_end, the decision at the end of the ramp |
 | timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
+| model | command, `benches/model.py` | the model's block runs, its search and terms, a calibration-only transient of the whole front end, the calibrated deck and the Rz-shorted decks at codes 0, 22 and 63: centre_error_pct, code_error, q_error_pct, range_error_pct, noise_error_pct, with both sides' codes, centres, Q and noise, each term in %, and the inputs |
+| terms | command, `benches/model.py terms` | the block runs without the latch and the terms that the tone and the filter set (harmonic, compression, swap), the range ends and the largest step, in about three minutes a corner |
+| records | commands in `benches/records.toml`, outside CI | the model's noise spectrum from 1 to 20 MHz, THD against echo amplitude, and the parameter files of mismatch samples for `benches/model_mismatch_draws.py` |
 | aid | command, `benches/aid.py`, in `benches/aid.toml` outside CI | the change of centre, peak, Q and noise that the DC path on lp and bp makes at codes 0, 22 and 63, in % |
 
 Design failures met on the way, with their causes and fixes, are in `doc/design_notes.rst`.
