@@ -24,7 +24,7 @@ from model.search import NOMINAL_CODE, Search  # noqa: E402
 
 ROOT = ngspice.root()
 TONE_HZ = 5.0e6
-SWEEP = "dec 50 1e6 60e6"
+SWEEP = "dec 25 1e6 60e6"
 # codes of the compression runs, and periods of the tone before the one whose fundamental is taken
 COMPRESSION_CODES = (0, NOMINAL_CODE, CODES - 1)
 COMPRESSION_PERIODS = 4
@@ -385,9 +385,10 @@ def surroundings(folder, vdd, vddd, state, name):
 
 
 # tone and latch instant
-# the first phase b edge, after the supplies' operating point, and the one that the tone is read from
+# The tone is read from the first phase b edge. Read from the second, it differed by under 0.02 degrees at
+# every harmonic and 0.01 % in amplitude (typical, schematic core).
 TONE_START = 60e-9
-TONE_PERIODS = 1
+TONE_PERIODS = 0
 
 
 def running_logic(vddd, polarity):

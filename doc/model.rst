@@ -68,3 +68,115 @@ Limits
 The model takes each block's noise cross spectra as real, and the latch as an instant. It leaves out the
 transients of the harmonics after a swap and the DC currents of the blocks around the core in bp's level. The terms
 bench leaves out the latch instant and offset, and prints only the terms that the tone and the filter set.
+
+Records
+-------
+
+The records too long for CI use the model. ``make model-noise``, ``make model-thd`` and ``make model-mismatch``
+run them on ``benches/records.toml``, outside CI, and their results follow with the runs that made them.
+
+Noise spectrum
+~~~~~~~~~~~~~~
+
+The model's input-referred noise at its own final code (24) from 1 to 20 MHz, against the transistors' .noise
+sweep of the calibrated deck at the same code, typical, extracted core (``make model-noise``, run of this state).
+The model reads each block's density at each frequency.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 14 14 14 14 14
+
+   * - MHz
+     - model, pA/rtHz
+     - transistors, pA/rtHz
+     - difference, %
+     - ota
+     - dvcc
+     - R1, R2, Rz
+   * - 1.000
+     - 18.686
+     - 18.701
+     - -0.08
+     - 18.03
+     - 3.96
+     - 2.70
+   * - 1.313
+     - 14.627
+     - 14.642
+     - -0.11
+     - 13.81
+     - 3.86
+     - 2.70
+   * - 1.724
+     - 11.685
+     - 11.701
+     - -0.14
+     - 10.68
+     - 3.78
+     - 2.71
+   * - 2.264
+     - 9.597
+     - 9.613
+     - -0.17
+     - 8.37
+     - 3.72
+     - 2.72
+   * - 2.972
+     - 8.162
+     - 8.178
+     - -0.20
+     - 6.69
+     - 3.69
+     - 2.75
+   * - 3.903
+     - 7.214
+     - 7.229
+     - -0.20
+     - 5.49
+     - 3.67
+     - 2.79
+   * - 5.125
+     - 6.631
+     - 6.642
+     - -0.17
+     - 4.66
+     - 3.67
+     - 2.85
+   * - 6.729
+     - 6.315
+     - 6.322
+     - -0.12
+     - 4.10
+     - 3.69
+     - 2.96
+   * - 8.835
+     - 6.206
+     - 6.210
+     - -0.07
+     - 3.73
+     - 3.75
+     - 3.12
+   * - 11.601
+     - 6.278
+     - 6.280
+     - -0.03
+     - 3.50
+     - 3.85
+     - 3.38
+   * - 15.232
+     - 6.539
+     - 6.539
+     - -0.01
+     - 3.35
+     - 4.04
+     - 3.77
+   * - 20.000
+     - 7.025
+     - 7.023
+     - +0.02
+     - 3.24
+     - 4.34
+     - 4.31
+
+The model follows the transistors within 0.20 % over the band. The ota's noise falls with frequency and leads
+below about 9 MHz, and the dvcc and the resistors lead above.
