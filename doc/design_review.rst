@@ -252,7 +252,9 @@ model, which ``doc/model.rst`` describes.
      - Covered. The project rows ``model_range`` (the model's centre at codes 0, 22 and 63 against the
        transistors' with Rz shorted, within 1 %), ``model_code`` (within one code) and ``model_q`` (within 5 %
        at the transistors' final code) run at every corner beside ``model_agreement`` (model bench, extracted
-       core, whole run).
+       core, whole run). The model's centre at a fixed code agrees within 0.05 % and its final code within one,
+       after the model gained vcm's feed and a tone made by the front end's own phase lines, as the design
+       notes record.
    * - DR24
      - The model has no input for bp's load or for the terms that survive the loop. Without the 1.3 pF beyond
        C2 on bp the model ends 6.8 % above the transistors at fast_cold.
@@ -279,9 +281,9 @@ model, which ``doc/model.rst`` describes.
      - Covered. The terms bench runs the block runs and the model alone, about two minutes a corner, and
        prints the model's own figures. The fault ``injector_middle_width`` draws the injector's middle cell at
        the outer cells' width. It brings back the 3rd and 5th harmonics at 5.7 % and 3.4 % of the fundamental
-       and takes the harmonic term from +0.36 % to -0.42 % at typical, so the project row ``harmonic_term``
-       (0 to 1.1 %, the plan's range) fails (terms bench, extracted core, single-corner runs with and without
-       the patch).
+       and takes the harmonic term from +0.33 % to -0.46 % at typical, so the project row ``harmonic_term``
+       (0 to 1.1 %, the plan's upper end) fails (terms bench, extracted core, single-corner runs with and
+       without the patch). The fault runs in the whole sign-off run as well.
    * - DR27
      - The model has no noise inputs. From gm, R1 and R2 alone it gives 4.8 pA/rtHz against 6.71 from .noise.
      - major

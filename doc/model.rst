@@ -62,6 +62,168 @@ alone balances: the tone's harmonics, gm at the tone's amplitude, the residue of
 against the fundamental's crossing, the dead zone Vos / (2 Q A) at the final code, the DAC's step between the
 balance and the final code, and Rz, which opens at done.
 
+Against the transistors
+-----------------------
+
+The model bench runs the model's search from its block runs, then a calibration-only transient of the whole front
+end on transistors, the calibrated small-signal deck at the transistors' own final code, and the Rz-shorted decks
+at codes 0, 22 and 63. The locked row ``model_agreement`` holds the calibrated centres within 3 %. A search ends on
+the code whose phase balances the tone, so a wrong gain or load moves the model's final code more than its
+centre, and the project rows ``model_range``, ``model_code``, ``model_q`` and ``model_noise`` hold the figures
+that the loop cannot hide. The figures come from the whole ``signoff run`` of ``.ci/run`` on a clean clone (model
+bench, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Final code, model / transistors
+     - 24 / 23
+     - 56 / 56
+     - 58 / 57
+     - 5 / 5
+   * - Calibrated centre, MHz, model / transistors
+     - 5.050 / 5.028
+     - 5.053 / 5.057
+     - 5.067 / 5.053
+     - 5.035 / 5.035
+   * - centre_error_pct (locked row, within 3 %)
+     - 0.44
+     - 0.09
+     - 0.27
+     - 0.01
+   * - Centre at code 0, MHz, model / transistors
+     - 4.033 / 4.032
+     - 3.442 / 3.441
+     - 3.477 / 3.477
+     - 4.716 / 4.714
+   * - Centre at code 22, MHz, model / transistors
+     - 4.979 / 4.979
+     - 4.256 / 4.255
+     - 4.268 / 4.268
+     - 5.839 / 5.837
+   * - Centre at code 63, MHz, model / transistors
+     - 6.041 / 6.041
+     - 5.160 / 5.159
+     - 5.120 / 5.120
+     - 7.104 / 7.102
+   * - range_error_pct (within 1 %)
+     - 0.022
+     - 0.009
+     - 0.005
+     - 0.047
+   * - Q at the transistors' code, model / transistors
+     - 0.969 / 0.964
+     - 0.785 / 0.779
+     - 0.777 / 0.771
+     - 1.228 / 1.226
+   * - Noise at 5 MHz, pA/rtHz, model / transistors
+     - 6.66 / 6.67
+     - 6.24 / 6.26
+     - 7.17 / 7.18
+     - 6.61 / 6.62
+   * - Largest centre step, % of 5.0 MHz, model
+     - 1.169
+     - 1.015
+     - 0.979
+     - 1.387
+
+Every row is met at every corner. At a fixed code the model's centre agrees with the transistors' within 0.05 %,
+and its largest step with the trim deck's to the printed digit. The final codes differ by one at typical and
+slow_hot, where the transistors' search ends one code lower.
+
+Terms
+-----
+
+Each term is the shift that it makes alone to the balance, in % of the centre at which the fundamental alone
+balances, from the same runs. The fundamental's balance lies above 5.0 MHz since the latch compares bp with its
+held level against vcm, which the bench feeds through 20 Ohm.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Term, %
+     - typical
+     - slow_cold
+     - slow_hot
+     - fast_cold
+   * - Fundamental's balance, MHz
+     - 5.021
+     - 5.027
+     - 5.027
+     - 5.015
+   * - Harmonics
+     - +0.33
+     - +0.43
+     - +0.46
+     - +0.24
+   * - gm at the tone
+     - +0.24
+     - +0.10
+     - +0.17
+     - +0.85
+   * - Swap residue
+     - +0.006
+     - -0.012
+     - -0.013
+     - +0.023
+   * - Latch instant
+     - -0.20
+     - -0.48
+     - -0.24
+     - -0.05
+   * - All steady terms together
+     - +0.39
+     - +0.10
+     - +0.42
+     - +1.04
+   * - Dead zone, half width
+     - 0.04
+     - 0.56
+     - 0.33
+     - 0.23
+   * - DAC step
+     - -0.01
+     - -0.15
+     - -0.26
+     - -0.62
+   * - Rz opening at done
+     - +0.20
+     - +0.57
+     - +0.63
+     - -0.03
+   * - Offset at the final code, mV
+     - +0.062
+     - +0.499
+     - +0.374
+     - -0.612
+   * - Latch instant after phase b, ns
+     - 0.110
+     - 0.234
+     - 0.105
+     - 0.023
+
+The harmonic term lies within the plan's 0.3 to 1.1 % at typical, slow_cold and slow_hot and at 0.24 % at
+fast_cold, and the project row ``harmonic_term`` holds it between 0 and 1.1 % on the terms bench. The swap's residue
+stays under 0.03 % at every corner, below the 0.3 % at fast_cold at which the plan would move decisions 3 and 4 to
+six and seven periods. gm's compression at the tone is largest at fast_cold, 0.85 %, where the low code leaves the
+ota's tail with the least current.
+
+The terms bench and its fault
+-----------------------------
+
+The terms bench (``benches/model.py terms``) runs the block runs without the latch, in about a minute and a half a
+corner, and prints the terms that the tone and the filter set. The planted fault ``injector_middle_width`` draws
+the injector's middle steering cell at the outer cells' width. The tone's 3rd and 5th harmonics come back at 5.7 %
+and 3.4 % of the fundamental and the harmonic term moves from +0.33 % to -0.46 % at typical, below the row's
+minimum (terms bench, extracted core, single-corner runs of this state with and without the patch).
+
 Limits
 ------
 
@@ -180,3 +342,102 @@ The model reads each block's density at each frequency.
 
 The model follows the transistors within 0.20 % over the band. The ota's noise falls with frequency and leads
 below about 9 MHz, and the dvcc and the resistors lead above.
+
+THD against echo amplitude
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model/distortion.py`` solves the node equations at harmonics 1 to 9 of a 5.0 MHz echo by harmonic balance, with
+the core's large-signal DC curves in place of its linear controlled sources: the ota's currents at A and B against
+bp, and the dvcc's currents against A and B, each taken from the core with its ports held (``benches/model_thd.py``).
+The transistors' figure is a transient of the calibrated state at the model's code with the logic held (``make
+model-thd``, runs of this state, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Echo, uA peak-to-peak
+     - typical THD, %
+     - typical bp, mVpp
+     - fast_cold THD, %
+     - fast_cold bp, mVpp
+   * - 10
+     - 0.035
+     - 41.0
+     - 0.060
+     - 55.9
+   * - 20
+     - 0.068
+     - 82.1
+     - 0.128
+     - 112.4
+   * - 40
+     - 0.125
+     - 165.0
+     - 0.319
+     - 229.7
+   * - 60
+     - 0.249
+     - 250.0
+     - 0.763
+     - 359.1
+   * - 80
+     - 0.864
+     - 338.5
+     - 4.248
+     - 505.6
+   * - 40, transistors
+     - 0.598
+     - 166.3
+     - 1.021
+     - 235.1
+
+The model's swing agrees with the transistors' within 0.8 % at typical and 2.3 % at fast_cold, but its THD reads a
+fifth to a third of theirs. DC curves cannot show the dvcc's distortion at 5 MHz: driven with a 5 MHz sine at the
+swings of the 40 uA echo, the dvcc's Z current carried a third harmonic 100 to 190 times what its DC surface
+predicts, since the X follower's loop gain that straightens its output stage at DC has fallen at 5 MHz, and the
+ota's second harmonic was about 25 times its DC curve's. The model's THD is therefore a lower bound, and the
+thd row stays judged on the transistors. At 80 uA at fast_cold the dvcc's class A output clips near 48 to 50 uA.
+The record stays in ``signoff/pending`` until the dvcc's curves come from drives at the echo's frequency.
+
+Calibrated centre under mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Sixteen kit mismatch samples of the model's block runs at typical (``benches/model_mismatch.py``, seeds 1 to 16)
+give one parameter file each. ``benches/model_mismatch_draws.py`` takes each sample's deviation from their mean in
+the terms that move the search: bp's level against code, the latch's offset and instant, gm_plus against code and
+its ratio to gm_minus, R1, R2, C1 and C2 as the node equations hold them, the dvcc's beta2 against beta1, and the
+tone's harmonics. It fits a normal distribution to them, draws 1000 sets with seed 20, adds each to the nominal
+parameter file and runs the search (``make model-mismatch``, run of this state, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - 1000 draws
+     - the 16 samples' own files
+   * - Mean
+     - 5.040 MHz
+     - 5.043 MHz
+   * - Standard deviation
+     - 0.376 %
+     - 0.432 %
+   * - Extremes
+     - 4.972 to 5.098 MHz
+     - 5.004 to 5.076 MHz
+   * - Outside 4 % of 5.0 MHz
+     - 0
+     - 0
+   * - Outside 2 % of 5.0 MHz
+     - 0
+     - 0
+   * - Final codes
+     - 17 to 30
+     - 20 to 27
+
+Each sample's deviations put on the nominal file give the sample's own calibrated centre within 0.05 % and its
+final code. The draws leave out alpha, the port admittances beyond what R1, C1 and C2 absorb at code 22, the
+surroundings, the compression ratios, Rz and its switch, and any dependence of the deviations on frequency. The
+passives' block run simulates the kit's devices apart from the core's, so under mismatch they are other devices.
+The transistors' own eight samples at typical calibrated within 4.986 to 5.086 MHz in the whole sign-off run.

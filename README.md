@@ -61,6 +61,12 @@ core's schematic beside the extracted one.
 | latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.036 ns | +0.151 ns at slow_cold, -0.157 ns at fast_cold | timing, schematic |
 | offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | -0.071 to 1.429 mV (missed) | -0.220 to 1.130 mV, slow_cold (missed), -0.520 to 0.830 mV, slow_hot (missed) | offset, extracted core |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
+| calibrated centre, model against transistors | within 3 % | 0.44 % | 0.44 %, typical | model, extracted core |
+| model's centre at codes 0, 22 and 63 against the transistors' | within 1 % (project row) | 0.022 % | 0.047 %, fast_cold | model, extracted core |
+| model's final code against the transistors' | within one code (project row) | 24 against 23 | one code at typical and slow_hot | model, extracted core |
+| model's Q at the transistors' code | within 5 % (project row) | 0.44 % | 0.78 %, slow_hot | model, extracted core |
+| model's noise at 5 MHz | within 10 % (project row) | 0.16 % | 0.20 %, slow_cold | model, extracted core |
+| shift of the search's balance by the tone's harmonics | 0 to 1.1 % (project row) | +0.33 % | +0.24 % at fast_cold, +0.46 % at slow_hot | terms, model from block runs |
 
 After done the latch's first stage stays biased, so that the load on bp does not change, and its second stage and
 storage level are off. The supply current after done fell by 23 uA at typical with that change (0.446 to
