@@ -81,7 +81,9 @@ Findings on the first plan
      - ``.ci/run`` prints its own run time. With the extracted core in every bench it first took 2101 s on a
        clean clone. After the changes that the design notes record under the sign-off time, it took 1035 s on
        a clean clone on eight cores, and the frontend bench's runs, which print their run time
-       (``runtime_s``), took 139 to 280 s each against the 5 minute cap.
+       (``runtime_s``), took 139 to 280 s each against the 5 minute cap. With the model bench and the terms
+       bench added it took 1660 s, and four frontend runs took 312 to 348 s, over the cap. That stands in
+       the pending list.
 
 Cases from the second review
 ----------------------------
@@ -281,9 +283,9 @@ model, which ``doc/model.rst`` describes.
      - Covered. The terms bench runs the block runs and the model alone, about two minutes a corner, and
        prints the model's own figures. The fault ``injector_middle_width`` draws the injector's middle cell at
        the outer cells' width. It brings back the 3rd and 5th harmonics at 5.7 % and 3.4 % of the fundamental
-       and takes the harmonic term from +0.33 % to -0.46 % at typical, so the project row ``harmonic_term``
-       (0 to 1.1 %, the plan's upper end) fails (terms bench, extracted core, single-corner runs with and
-       without the patch). The fault runs in the whole sign-off run as well.
+       and takes the harmonic term from +0.33 % to -0.46 % at typical, and below zero at every corner, so the
+       project row ``harmonic_term`` (0 to 1.1 %, the plan's upper end) fails (terms bench, extracted core, the
+       whole sign-off run with and without the patch).
    * - DR27
      - The model has no noise inputs. From gm, R1 and R2 alone it gives 4.8 pA/rtHz against 6.71 from .noise.
      - major

@@ -114,7 +114,7 @@ bench, extracted core).
      - 7.104 / 7.102
    * - range_error_pct (within 1 %)
      - 0.022
-     - 0.009
+     - 0.008
      - 0.005
      - 0.047
    * - Q at the transistors' code, model / transistors
@@ -164,35 +164,35 @@ held level against vcm, which the bench feeds through 20 Ohm.
      - +0.46
      - +0.24
    * - gm at the tone
-     - +0.24
-     - +0.10
-     - +0.17
-     - +0.85
+     - +0.25
+     - +0.11
+     - +0.18
+     - +0.86
    * - Swap residue
      - +0.006
-     - -0.012
      - -0.013
-     - +0.023
+     - -0.013
+     - +0.022
    * - Latch instant
      - -0.20
      - -0.48
      - -0.24
-     - -0.05
+     - -0.06
    * - All steady terms together
-     - +0.39
+     - +0.40
      - +0.10
-     - +0.42
-     - +1.04
+     - +0.43
+     - +1.05
    * - Dead zone, half width
      - 0.04
      - 0.56
      - 0.33
      - 0.23
    * - DAC step
-     - -0.01
+     - -0.02
      - -0.15
-     - -0.26
-     - -0.62
+     - -0.27
+     - -0.63
    * - Rz opening at done
      - +0.20
      - +0.57
@@ -212,17 +212,18 @@ held level against vcm, which the bench feeds through 20 Ohm.
 The harmonic term lies within the plan's 0.3 to 1.1 % at typical, slow_cold and slow_hot and at 0.24 % at
 fast_cold, and the project row ``harmonic_term`` holds it between 0 and 1.1 % on the terms bench. The swap's residue
 stays under 0.03 % at every corner, below the 0.3 % at fast_cold at which the plan would move decisions 3 and 4 to
-six and seven periods. gm's compression at the tone is largest at fast_cold, 0.85 %, where the low code leaves the
+six and seven periods. gm's compression at the tone is largest at fast_cold, 0.86 %, where the low code leaves the
 ota's tail with the least current.
 
 The terms bench and its fault
 -----------------------------
 
-The terms bench (``benches/model.py terms``) runs the block runs without the latch, in about a minute and a half a
-corner, and prints the terms that the tone and the filter set. The planted fault ``injector_middle_width`` draws
+The terms bench (``benches/model.py terms``) runs the block runs without the latch, in about two minutes a corner, and
+prints the terms that the tone and the filter set. The planted fault ``injector_middle_width`` draws
 the injector's middle steering cell at the outer cells' width. The tone's 3rd and 5th harmonics come back at 5.7 %
-and 3.4 % of the fundamental and the harmonic term moves from +0.33 % to -0.46 % at typical, below the row's
-minimum (terms bench, extracted core, single-corner runs of this state with and without the patch).
+and 3.4 % of the fundamental, and the harmonic term moves from +0.33, +0.43, +0.46 and +0.24 % to -0.46, -0.73,
+-0.74 and -0.25 % at typical, slow_cold, slow_hot and fast_cold, below the row's minimum at every corner (terms
+bench, extracted core, the whole sign-off run with and without the patch).
 
 Limits
 ------

@@ -64,7 +64,7 @@ core's schematic beside the extracted one.
 | calibrated centre, model against transistors | within 3 % | 0.44 % | 0.44 %, typical | model, extracted core |
 | model's centre at codes 0, 22 and 63 against the transistors' | within 1 % (project row) | 0.022 % | 0.047 %, fast_cold | model, extracted core |
 | model's final code against the transistors' | within one code (project row) | 24 against 23 | one code at typical and slow_hot | model, extracted core |
-| model's Q at the transistors' code | within 5 % (project row) | 0.44 % | 0.78 %, slow_hot | model, extracted core |
+| model's Q at the transistors' code | within 5 % (project row) | 0.44 % | 0.79 %, slow_hot | model, extracted core |
 | model's noise at 5 MHz | within 10 % (project row) | 0.16 % | 0.20 %, slow_cold | model, extracted core |
 | shift of the search's balance by the tone's harmonics | 0 to 1.1 % (project row) | +0.33 % | +0.24 % at fast_cold, +0.46 % at slow_hot | terms, model from block runs |
 
@@ -179,8 +179,9 @@ compare the DC path on lp and bp with none on the core's schematic at the four c
 
 `.ci/run` installs what it needs, builds the cosimulation library, the layout and the merged netlist, runs the tests and the kit's
 rules of our own, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its
-own run time. On a clean clone of this state it took 1035 s on a machine with eight cores, and each frontend
-run in it took 139 to 280 s (`runtime_s`).
+own run time. On a clean clone of this state it took 1660 s on a machine with eight cores. Each frontend run in
+it took 118 to 348 s, four of them over the design review's 5 minute cap, and each model run 480 to 532 s
+(`runtime_s`).
 
 | bench | kind | figures |
 |---|---|---|
@@ -192,7 +193,7 @@ run in it took 139 to 280 s (`runtime_s`).
 | timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
 | model | command, `benches/model.py` | the model's block runs, its search and terms, a calibration-only transient of the whole front end, the calibrated deck and the Rz-shorted decks at codes 0, 22 and 63: centre_error_pct, code_error, q_error_pct, range_error_pct, noise_error_pct, with both sides' codes, centres, Q and noise, each term in %, and the inputs |
-| terms | command, `benches/model.py terms` | the block runs without the latch and the terms that the tone and the filter set (harmonic, compression, swap), the range ends and the largest step, in about three minutes a corner |
+| terms | command, `benches/model.py terms` | the block runs without the latch and the terms that the tone and the filter set (harmonic, compression, swap), the range ends and the largest step, in about two minutes a corner |
 | records | commands in `benches/records.toml`, outside CI | the model's noise spectrum from 1 to 20 MHz, THD against echo amplitude, and the parameter files of mismatch samples for `benches/model_mismatch_draws.py` |
 | aid | command, `benches/aid.py`, in `benches/aid.toml` outside CI | the change of centre, peak, Q and noise that the DC path on lp and bp makes at codes 0, 22 and 63, in % |
 
