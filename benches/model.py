@@ -12,6 +12,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 sys.path.append(str(Path(__file__).resolve().parent))
 
+import core_passives  # noqa: E402
 import frontend  # noqa: E402
 import model_latch  # noqa: E402
 import timing  # noqa: E402
@@ -97,69 +98,6 @@ def echoed(log, name):
                 values.append(float(match.group(1)))
             except ValueError as error:
                 raise BenchError(f"unparsed {name}: {line.strip()}") from error
-    return values
-
-
-# passives
-def passive_lines():
-    """R1, R2, Rz, C1 and C2 as cells/core.spice draws them, each on its own nets."""
-    lines = {"r1": [], "r2": [], "rz": [], "c1": [], "c2": []}
-    for line in (ROOT / "cells/core.spice").read_text().splitlines():
-        words = line.split(";")[0].split()
-        if not words:
-            continue
-        name = words[0].lower()
-        for key in lines:
-            if re.fullmatch(rf"x{key}[a-z]?", name):
-                lines[key].append(words)
-    counts = {key: len(found) for key, found in lines.items()}
-    if counts["r1"] < 1 or counts["r2"] < 1 or counts["rz"] != 1 or counts["c1"] != 1 or counts["c2"] != 1:
-        raise BenchError(f"cells/core.spice: passives not found as expected: {counts}")
-    deck = []
-    for key, found in lines.items():
-        # series bars between the key's own top node and vcm, with the core's instance parameters
-        for index, words in enumerate(found):
-            first = f"{key}_top" if index == 0 else f"{key}_{index}"
-            second = "vcm" if index == len(found) - 1 else f"{key}_{index + 1}"
-            model = words[4] if key.startswith("r") else words[3]
-            params = [word for word in words if "=" in word]
-            if key.startswith("r"):
-                deck.append(f"X{key}_{index} {first} {second} 0 {model} {' '.join(params)}")
-            else:
-                deck.append(f"X{key}_{index} {first} {second} {model} {' '.join(params)}")
-        deck.append(f"V{key} {key}_source {key}_top DC 0")
-        deck.append(f"V{key}_drive {key}_source vcm DC 0 AC 1")
-    return "\n".join(deck)
-
-
-def passives(folder, vdd):
-    deck = f"""model passives
-{ngspice.header()}
-{SUPPLIES.format(vdd=vdd, vddd=1.2)}
-{passive_lines()}
-{CONTROL_START}
-ac lin 1 1e3 1e3
-let r1 = real(1 / i(vr1))
-let r2 = real(1 / i(vr2))
-let rz = real(1 / i(vrz))
-ac lin 1 {TONE_HZ} {TONE_HZ}
-let c1 = imag(i(vc1)) / (2 * pi * {TONE_HZ})
-let c2 = imag(i(vc2)) / (2 * pi * {TONE_HZ})
-echo "r1 = $&ac1.r1"
-echo "r2 = $&ac1.r2"
-echo "rz = $&ac1.rz"
-echo "c1 = $&c1"
-echo "c2 = $&c2"
-.endc
-.end
-"""
-    log = ngspice.run(deck, folder, "passives", timeout=300)
-    values = {}
-    for name in ("r1", "r2", "rz", "c1", "c2"):
-        found = echoed(log, name)
-        if len(found) != 1 or not found[0] > 0:
-            raise BenchError(f"passives: {name} read as {found}")
-        values[name] = found[0]
     return values
 
 
@@ -490,7 +428,7 @@ def bp_levels(dc, y_low, surroundings_low):
 def block_runs(folder, vdd, vddd, latch=True):
     """Every input of the model at this corner, from runs of the blocks."""
     codes = list(range(CODES))
-    values = passives(folder, vdd)
+    values = core_passives.measure(folder, SUPPLIES.format(vdd=vdd, vddd=1.2))
     # the DC loop's admittance changes little with code, so it runs at every eighth code
     still = list(range(0, CODES, 8)) + [CODES - 1]
     dc, tables, low = core_ports(folder, vdd, codes, True, "core_search", still)
@@ -529,7 +467,8 @@ def block_runs(folder, vdd, vddd, latch=True):
     ratios = compression(folder, vdd, gm_tone, abs(positive[0]))
     data["compression"] = {"codes": list(COMPRESSION_CODES), "ratio": ratios}
     # the terms bench leaves out the latch's instant and offset, which only the search needs
-    data["latch_instant_s"] = timing.aperture(folder)[1] if latch else None
+    amplitude = timing.bandpass_amplitude(abs(positive[0]), values)
+    data["latch_instant_s"] = timing.aperture(folder, amplitude)[0] if latch else None
     data["latch_offset_v"] = model_latch.latch_offset(folder, vdd, vddd) if latch else None
     return data
 
@@ -761,7 +700,7 @@ def main(arguments):
 if __name__ == "__main__":
     try:
         sys.exit(main(sys.argv[1:]))
-    except (BenchError, ParameterError, ValueError, timing.BenchError, measure.MeasureError,
-            ngspice.SimulationError, OSError) as error:
+    except (BenchError, ParameterError, ValueError, timing.BenchError, core_passives.PassivesError,
+            measure.MeasureError, ngspice.SimulationError, OSError) as error:
         print(f"model bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -6,7 +6,9 @@ from pathlib import Path
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+sys.path.append(str(Path(__file__).resolve().parent))
 
+import core_passives  # noqa: E402
 from analysis import measure, ngspice  # noqa: E402
 
 PERIOD = 200e-9
@@ -14,12 +16,24 @@ CLOCK = 25e-9
 EDGE = 60e-9
 # the tone is measured from the second phase b edge, and the third moved the injector delay by under 0.1 ps
 TONE_EDGE = 1
-RAMP_SPAN = 60e-3
-RAMP_SLOPE = 2e6
-# the strongarm fires behind the preamplifier, 8 to 10 ns after phase b
+# the strongarm fires behind the preamplifier, 4 to 6 ns after phase b
 SETTLE = 20e-9
 TRACK_END = 20e-9
 RELEASE = 25e-9
+
+# latch instant runs
+# The operating point already holds the stored offset, so track falls soon after it. The sine starts at vcm half
+# a period before the crossing that is placed, and phase b's first edge comes late enough for every crossing that
+# the bisection tries.
+INSTANT_TRACK = 2e-9
+INSTANT_EDGE = 104e-9
+INSTANT_SETTLE = 12e-9
+# crossings tried, after the pattern's edge on the 1.2 V side, which leads phase b at the latch by 0.5 to 1.3 ns
+INSTANT_EARLY = 0.0
+INSTANT_LATE = 2.5e-9
+INSTANT_TOLERANCE = 10e-12
+# bp's load beyond C2: the 1 pF load, the latch, the hold and wires
+BANDPASS_LOAD = 1.3e-12
 ORDER = ("a", "b", "c")
 
 # phase a lags phase b by one clock and phase c leads it by one
@@ -44,6 +58,10 @@ XMdac idac idac 0 0 sg13_hv_nmos w=2u l=2u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.
 .model threshold adc_bridge(in_low=0.5 in_high=0.5 rise_delay=1e-12 fall_delay=1e-12)
 .model driver dac_bridge(out_low=0 out_high={{vddd}} t_rise=0.1n t_fall=0.1n)
 {phases}
+Cwire_phase_a phase_a 0 15f
+Cwire_phase_b phase_b 0 25f
+Cwire_phase_c phase_c 0 15f
+
 * node A load and tone ammeter
 Vtone out node_a 0
 Rnode node_a vcm 4.8k
@@ -55,7 +73,7 @@ Xinjector phase_a phase_b phase_c {polarity} vdd iinj out vdd 0 injector
 * en is tied high, as it is from reset until done, and phase b first rises after track has fallen.
 Vtrack tracking 0 PWL(0 {{vdd}} {track_end} {{vdd}} {track_fall} 0)
 {source}
-Xlatch inp vcm phase_b vdd tracking ilat decided vdd 0 latch
+Xlatch inp {reference} phase_b vdd tracking ilat decided vdd 0 latch
 Xdecision decided decision vddd vdd 0 shifter_down
 """
 
@@ -75,12 +93,13 @@ Rbandpass bp_offset inp 4.8k
 Cbandpass inp vcm 7.3p
 """
 
-# a ramp through vcm with the slope of the tone at bp's zero crossing, about 70 mV at 5 MHz
-# The preamplifier delays a ramp by its time constant but a step by only 0.69 of it, so a step would put the
-# latch instant of the real tone about 0.3 time constants early. The ramp starts 30 ns before its crossing,
-# several time constants of the two stages, so the preamplifier has reached the steady delay that the tone sees.
-RAMP_SOURCE = """Vramp ramp 0 PWL(0 1.8 {release} 1.8 {moved} {low} {start} {low} {stop} {high})
-Rramp ramp inp 20
+# the tone at bp while the search runs, a sine through 100 Ohm with bp's load and wire, against the hold's
+# reference as in the afe
+SINE_SOURCE = """Vsine sine vcm SIN(0 {amplitude} {frequency} {start} 0 {phase})
+Rsine sine inp 100
+Cload inp 0 1p
+Cwire_bp inp 0 40f
+Xhold inp tracking reference vcm vdd 0 hold
 """
 
 # the trapezoidal rule leaves a slow false current on the steering nodes with these models
@@ -102,13 +121,14 @@ class BenchError(RuntimeError):
     pass
 
 
-def deck(polarity, source, stop, step):
+def deck(polarity, source, stop, step, edge=EDGE, track_end=TRACK_END, reference="vcm"):
     cells = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice"
-    phases = "".join(PHASE.format(name=name, delay=f"{EDGE + OFFSET[name]:.6g}", high=f"{PERIOD / 2:.6g}",
+    phases = "".join(PHASE.format(name=name, delay=f"{edge + OFFSET[name]:.6g}", high=f"{PERIOD / 2:.6g}",
                                   period=f"{PERIOD:.6g}") for name in ORDER)
     vectors = "v(logic_b) v(phase_b) i(vtone) v(inp) v(vcm) v(decided) v(vdd) v(vddd)"
     body = STIMULUS.format(cells=cells, phases=phases, polarity="vdd" if polarity else "0", source=source,
-                           track_end=f"{TRACK_END:.6g}", track_fall=f"{TRACK_END + 0.1e-9:.6g}")
+                           track_end=f"{track_end:.6g}", track_fall=f"{track_end + 0.1e-9:.6g}",
+                           reference=reference)
     return ("* timing bench\n" + ngspice.header() + body
             + CONTROL.format(step=f"{step:.6g}", stop=f"{stop:.6g}", table="timing.txt", vectors=vectors))
 
@@ -193,41 +213,78 @@ def tone(folder, polarity):
     }
 
 
-def aperture(folder):
-    """Latch instant after the first phase b edge, by bisection on the time at which a ramp at inp crosses vcm."""
+def bandpass_amplitude(current, passives):
+    """Peak of the tone at bp once the search balances, where the pole sits on the tone.
+
+    There bp over the input current is 1/gm, and gm = w0^2 C1 (C2 + load) R2."""
+    try:
+        current = float(current)
+        c1, c2, r2 = (float(passives[name]) for name in ("c1", "c2", "r2"))
+    except (KeyError, TypeError, ValueError) as error:
+        raise BenchError(f"tone amplitude needs the tone current and C1, C2 and R2: {error}") from error
+    if not all(math.isfinite(value) and value > 0 for value in (current, c1, c2, r2)):
+        raise BenchError("tone amplitude from a value that is not a positive number")
+    gm = (2 * math.pi / PERIOD) ** 2 * c1 * (c2 + BANDPASS_LOAD) * r2
+    return current / gm
+
+
+def lag_at_latch(t, signal, placed, start, stop, rising):
+    """Delay of the sine at the latch input behind the source's sine, from a fit over start to stop.
+
+    The phase b edge moves vcm for a moment near the crossing, so the lag is fitted ahead of that edge."""
+    times, values = measure.window(t, signal, start, stop)
+    angle = 2 * math.pi / PERIOD * (times - placed)
+    basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
+    (in_phase, quadrature, _), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    sign = 1.0 if rising else -1.0
+    if not sign * in_phase > 0:
+        raise BenchError(f"the sine at the latch input does not follow its source ({in_phase:+.3g} V)")
+    return math.atan2(-sign * quadrature, sign * in_phase) * PERIOD / (2 * math.pi)
+
+
+def latch_instant(folder, amplitude, rising):
+    """Latch instant after phase b's edge for the tone's sine at bp, by bisection on the time of its crossing.
+
+    The residual offset of the latch moves the instant found with a rising sine and a falling one by the same
+    time in opposite directions."""
+    direction = "rising" if rising else "falling"
     runs = []
 
-    def decide(crossing):
-        ramp = RAMP_SPAN / RAMP_SLOPE
-        source = RAMP_SOURCE.format(low=f"{1.8 - RAMP_SPAN:.6g}", high=f"{1.8 + RAMP_SPAN:.6g}",
-                                    start=f"{crossing - ramp:.6g}", stop=f"{crossing + ramp:.6g}",
-                                    release=f"{RELEASE:.6g}", moved=f"{RELEASE + 1e-9:.6g}")
-        name = f"aperture_{len(runs)}"
-        # a 10 ps largest step gave the same latch instant at typical, slow_cold and fast_cold, and one 1.5 ps
-        # earlier at slow_hot, within the bisection's 2 ps
-        ngspice.run(deck(0, source, EDGE + SETTLE, 50e-12), folder, name)
+    def late(crossing):
+        placed = INSTANT_EDGE + crossing
+        # the sine runs half a period from vcm before the crossing, the other way first
+        source = SINE_SOURCE.format(amplitude=f"{amplitude:.6g}", frequency=f"{1 / PERIOD:.6g}",
+                                    start=f"{placed - PERIOD / 2:.9g}", phase=180 if rising else 0)
+        name = f"instant_{direction}_{len(runs)}"
+        ngspice.run(deck(0, source, INSTANT_EDGE + INSTANT_SETTLE, 50e-12, edge=INSTANT_EDGE,
+                         track_end=INSTANT_TRACK, reference="reference"), folder, name)
         table = load(folder)
         t = table["time"]
         vdd = float(np.median(table["v(vdd)"]))
-        edge = nearest(measure.crossings(t, table["v(phase_b)"], vdd / 2, True), EDGE, 5e-9)
+        edge = nearest(measure.crossings(t, table["v(phase_b)"], vdd / 2, True), INSTANT_EDGE, 5e-9)
+        lag = lag_at_latch(t, table["v(inp)"] - table["v(vcm)"], placed, placed - PERIOD / 2 + 10e-9,
+                           INSTANT_EDGE - 1e-9, rising)
         final = table["v(decided)"][-1]
         if vdd * 0.1 < final < vdd * 0.9:
             raise BenchError(f"{name}: decision not settled at the end of the run")
-        runs.append(edge)
-        return edge, final > vdd / 2
+        runs.append((edge, lag))
+        # a sine that crosses after the latch instant is still on its first side there
+        return (final > vdd / 2) != rising
 
-    # a ramp after the end of the run leaves inp below vcm
-    edge, decided = decide(EDGE + 1e-6)
-    if decided:
-        raise BenchError("latch decided 1 with inp below vcm")
+    crossing = measure.bisect(late, INSTANT_EARLY, INSTANT_LATE, INSTANT_TOLERANCE, steps=12)
+    edges, lags = (np.array(values) for values in zip(*runs))
+    if np.ptp(edges) > 5e-12:
+        raise BenchError(f"{direction} sine: phase b edge moved between runs")
+    if np.ptp(lags) > 1e-12:
+        raise BenchError(f"{direction} sine: lag of the latch input changed between runs")
+    return INSTANT_EDGE + crossing + float(np.mean(lags)) - float(np.mean(edges))
 
-    def missed(delay):
-        moved, decided = decide(edge + delay)
-        if abs(moved - edge) > 5e-12:
-            raise BenchError("phase b edge moved between runs")
-        return not decided
 
-    return edge, measure.bisect(missed, -1e-9, 2e-9, 2e-12, steps=12)
+def aperture(folder, amplitude):
+    """Latch instant after phase b's edge, the mean of those for a rising and a falling sine, and both."""
+    rising = latch_instant(folder, amplitude, True)
+    falling = latch_instant(folder, amplitude, False)
+    return 0.5 * (rising + falling), rising, falling
 
 
 def main():
@@ -236,7 +293,9 @@ def main():
     negative = tone(folder, 1)
     if abs(positive["edge"] - negative["edge"]) > 5e-12:
         raise BenchError("phase b edge differs between the two polarities")
-    _, latch = aperture(folder)
+    passives = core_passives.measure(folder, "Vcommon vcm 0 1.8")
+    amplitude = bandpass_amplitude(0.5 * (positive["amplitude"] + negative["amplitude"]), passives)
+    latch, rising, falling = aperture(folder, amplitude)
 
     injector = 0.5 * (positive["injector"] + negative["injector"])
     delay, skew = measure.strobe_timing(injector, latch)
@@ -247,6 +306,9 @@ def main():
         "injector_positive_ns": positive["injector"] * 1e9,
         "injector_negative_ns": negative["injector"] * 1e9,
         "aperture_ns": latch * 1e9,
+        "aperture_rising_ns": rising * 1e9,
+        "aperture_falling_ns": falling * 1e9,
+        "bandpass_tone_mv": amplitude * 1e3,
         "rise_ns": positive["rise"] * 1e9,
         "fall_ns": positive["fall"] * 1e9,
         "tone_ua": positive["amplitude"] * 1e6,
@@ -264,6 +326,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, measure.MeasureError, ngspice.SimulationError, OSError) as error:
+    except (BenchError, core_passives.PassivesError, measure.MeasureError, ngspice.SimulationError,
+            OSError) as error:
         print(f"timing bench failed: {error}", file=sys.stderr)
         sys.exit(1)

@@ -99,6 +99,9 @@ Operating point with the stored offset
 Run time of a full search at fast_cold
    At fast_cold the search runs through all six bits and ends 7.71 us after reset release, and the frontend bench took 331 and 451 s in two whole sign-off runs and 423 s in a run of its own, against the 5 minutes allowed. The transient takes about 41000 time points, 33000 of them during the search, at about 10 ms each. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. Four variants of the fast_cold transient deck were run side by side. A 2 ns step limit took 410 s, looser abstol and vntol 382 s, trapezoidal integration 354 s and trapezoidal integration with KLU 344 s, each with the same code, done time and echo swing as the 445 s of the deck as it stands. trtol 7 (set xtrtol) with trapezoidal integration took 150 s but ended the search at code 32 with a false balance, and with gear it stopped with too small a time step. The deck is unchanged and the run time stays open.
 
+Latch instant taken from a rising ramp
+   The timing bench placed the latch instant with a ramp of 2 mV/ns rising through vcm, which began 30 ns before its crossing. The latch's residual offset entered that figure as time, and the ramp's shape came through the preamplifier otherwise than the tone's sine does. It gave 0.234 ns at slow_cold for the latch that the bench below puts at 0.345 ns. The bench now bisects on the crossing of a sine of the tone's amplitude at bp, once rising and once falling, and takes the mean, in which the offset cancels. The sine comes through 100 Ohm with bp's 1 pF load and wire, against the hold's reference, and its crossing is taken at the latch input, 0.13 ns behind the source. Its amplitude is the tone current over gm = w0^2 C1 (C2 + 1.3 pF) R2, with the kit's C1, C2 and R2 at the corner, which is where the search balances: 71.7 mV at typical, 48.7 mV at slow_cold, 63.3 mV at slow_hot and 89.5 mV at fast_cold. The frontend transients showed 50 to 54 mV at slow_cold, 72 to 75 mV at typical and 86 to 95 mV at fast_cold over the search's last bits. The amplitude matters, since in trial runs the instant at slow_cold moved 0.09 ns later from 47 to 76 mV. The bench also carries the afe's wire estimates on the phase lines now, which moved the injector delay by -0.025 ns at slow_cold and slow_hot. On the latch as it stood, the bench gave the latch instant as 0.301 ns at typical, 0.345 ns at slow_cold, 0.312 ns at slow_hot and 0.224 ns at fast_cold. delay_ns was met, at most 0.429 ns, and skew_ns missed its 0.2 ns at slow_cold (+0.288 ns), slow_hot (+0.223 ns) and the ss, bcs, 0 C crossing (+0.214 ns) (timing, single-corner runs, schematic). With 76 mV at slow_cold the trial runs put the instant at 0.41 ns, which with the bench's own injector delay into 4.8 kOhm and 1.3 pF still keeps delay_ns under 0.5 ns.
+
 Tone injector
 -------------
 

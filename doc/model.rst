@@ -36,7 +36,8 @@ V(bp) for the echo's current from vcm into A, as the frontend bench reads them.
      - one-period DFT of the current into node A, held at vcm's level, from the afe without its core, with the
        logic's three phases running
    * - latch instant
-     - the timing bench's aperture bisection
+     - the timing bench's bisection, the mean of the instants for a rising and a falling sine at bp whose amplitude
+       is the tone's fundamental current over gm at balance, from the model's own tone and passives
    * - latch offset
      - a probe ramp at the latch input behind the hold, with strobes at 5 MHz (``benches/model_latch.py``)
    * - gm at the tone

@@ -97,7 +97,7 @@ def test_switch_resistance_of_a_known_branch():
 
 
 def test_passives_found_in_the_core():
-    lines = bench.passive_lines().splitlines()
+    lines = bench.core_passives.lines().splitlines()
     assert sum(line.startswith("Xr1_") for line in lines) == 4
     assert sum(line.startswith("Xr2_") for line in lines) == 4
     assert sum(line.startswith("Xrz_") for line in lines) == 1

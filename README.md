@@ -190,7 +190,7 @@ it took 118 to 348 s, four of them over the design review's 5 minute cap, and ea
 | dvcc | deck, `benches/dvcc.sp` | phase_margin_deg |
 | loop | deck, `benches/loop.sp`, in `signoff/core.toml` | phase_margin_deg of the X follower loop in the drawn core alone, on its extracted netlist, and unity_mhz |
 | offset | deck, `benches/offset.sp` | offset_mv, in steps of 0.15 mV within 2 mV of zero and of 0.6 mV outside, bp_offset_mv, and decision_end, the decision at the end of the ramp |
-| timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, and the edges of phase b |
+| timing | command, `benches/timing.py` | delay_ns (the magnitudes of the injector delay and the latch aperture added), skew_ns, the aperture as the mean of the latch instants for a rising and a falling sine at bp with the tone's amplitude once the search balances (bandpass_tone_mv), each of the two, and the edges of phase b |
 | logic | command, `benches/logic.py` | failures, unknown_outputs |
 | model | command, `benches/model.py` | the model's block runs, its search and terms, a calibration-only transient of the whole front end, the calibrated deck and the Rz-shorted decks at codes 0, 22 and 63: centre_error_pct, code_error, q_error_pct, range_error_pct, noise_error_pct, with both sides' codes, centres, Q and noise, each term in %, and the inputs |
 | terms | command, `benches/model.py terms` | the block runs without the latch and the terms that the tone and the filter set (harmonic, compression, swap), the range ends and the largest step, in about two minutes a corner |
