@@ -175,8 +175,8 @@ round.
      - The strobe delay does not track the preamplifier. The aperture was 0.53 ns at slow_hot and
        -0.04 ns at fast_cold, where the signed sum hid it.
      - blocker
-     - The strobe is delayed by a replica of the preamplifier's output node, gate capacitance with about a quarter of it mim behind the same rppd, and delay_ns adds the magnitudes of the injector delay and the aperture. Only about three quarters of the preamplifier's delay follows its load resistors over the corners, while the replica's follows its rppd fully, so the preamplifier was made twice as fast (4.3 ns at typical) to shrink the part that does not track.
-     - strobe_timing at every corner and the crossings. It is met at every corner, 0.212 ns at fast_cold to 0.319 ns at slow_cold, and at the crossings (timing, single-corner runs, schematic).
+     - The strobe is delayed by a replica of the preamplifier's output node, gate capacitance behind the same rppd, and delay_ns adds the magnitudes of the injector delay and the aperture. Only about three quarters of the preamplifier's delay follows its load resistors over the corners, while the replica's follows its rppd fully, so the preamplifier was made twice as fast (4.3 ns at typical) to shrink the part that does not track.
+     - strobe_timing at every corner and the crossings, with the latch instant from a rising and a falling sine of the tone's amplitude at bp. It is met at every corner, 0.118 ns at slow_cold to 0.389 ns at fast_cold, and at the crossings (timing, single-corner runs, schematic).
    * - DR16
      - The dvcc loop gain is taken from the closed loop. A loop broken at the follower's feedback gate gave
        64 degrees at typical against the bench's 58.
@@ -206,7 +206,7 @@ round.
        0.5 ns row.
      - major
      - No cancellation by timing. The latch instant stays on the tone's zero crossing.
-     - The project row skew, within 0.2 ns at every corner. It is met at every corner, from -0.148 ns at fast_cold to +0.152 ns at slow_cold, and at the crossings (timing, single-corner runs, schematic).
+     - The project row skew, within 0.2 ns at every corner. It is met at every corner, from -0.060 ns at slow_hot to +0.048 ns at fast_cold, and at the crossings, -0.094 to +0.146 ns (timing, single-corner runs, schematic).
    * - DR21
      - The residue of a polarity swap grows with Q, 0.2 % of A at Q = 1 and 0.57 % at Q = 1.33, with the
        same sign on decisions 1 and 3.
@@ -305,3 +305,8 @@ model, which ``doc/model.rst`` describes.
        0.423 mA after at typical (frontend, schematic, single-corner runs), 0.432 mA on the extracted core
        (whole run). The logic bench checks that latch_en stays high from reset until done. The latch's
        admittance comes from single .ac runs of the latch alone that are not kept as a bench.
+   * - DR29
+     - The bench's rising ramp hid a latch instant 0.29 ns late against the tone at slow_cold.
+     - major
+     - A rising and a falling sine of the tone's amplitude, and a replica load of gate capacitance alone.
+     - skew and strobe_timing rows.
