@@ -70,10 +70,10 @@ Rdrive0 raise bit0 1k
 .control
 set num_threads=1
 save bp vcm decided probe
-op
-let bp_offset_mv = 1000 * (v(bp) - v(vcm))
-echo "bp_offset_mv = $&bp_offset_mv"
+* bp's level at code 22 is read from the transient's own operating point, the state that the offset comes from
 tran 1n 9u
+let bp_offset_mv = 1000 * (v(bp)[0] - v(vcm)[0])
+echo "bp_offset_mv = $&bp_offset_mv"
 * Near the turning point the set-reset latch can see both of its inputs during one strobe, and q then dips
 * for under a nanosecond before it settles back. The decision is therefore the last crossing, and it must hold
 * to the end of the ramp.

@@ -22,16 +22,20 @@ TRACK_END = 20e-9
 RELEASE = 25e-9
 
 # latch instant runs
-# The operating point already holds the stored offset, so track falls soon after it. The sine starts at vcm half
-# a period before the crossing that is placed, and phase b's first edge comes late enough for every crossing that
-# the bisection tries.
+# The operating point already holds the stored offset, so track falls soon after it. bp then leaves vcm on a
+# raised cosine to the sine's crest and follows the sine for a quarter period to the crossing that is placed, and
+# phase b's first edge comes late enough for every crossing that the bisection tries.
 INSTANT_TRACK = 2e-9
-INSTANT_EDGE = 104e-9
+INSTANT_APPROACH = 20e-9
+INSTANT_EDGE = 74e-9
 INSTANT_SETTLE = 12e-9
+# a 100 ps largest step gave the same instant as 50 ps at slow_cold to 0.01 ps in a quarter less time
+INSTANT_STEP = 100e-12
 # crossings tried, after the pattern's edge on the 1.2 V side, which leads phase b at the latch by 0.5 to 1.3 ns
 INSTANT_EARLY = 0.0
 INSTANT_LATE = 2.5e-9
 INSTANT_TOLERANCE = 10e-12
+INSTANT_NEAR = 0.16e-9
 # bp's load beyond C2: the 1 pF load, the latch, the hold and wires
 BANDPASS_LOAD = 1.3e-12
 ORDER = ("a", "b", "c")
@@ -95,7 +99,8 @@ Cbandpass inp vcm 7.3p
 
 # the tone at bp while the search runs, a sine through 100 Ohm with bp's load and wire, against the hold's
 # reference as in the afe
-SINE_SOURCE = """Vsine sine vcm SIN(0 {amplitude} {frequency} {start} 0 {phase})
+SINE_SOURCE = """Bsine sine vcm V={sign}*(time < {start} ? 0 : time < {crest} ?
++ {amplitude}/2*(1 - cos(pi*(time - {start})/{approach})) : {amplitude}*cos({omega}*(time - {crest})))
 Rsine sine inp 100
 Cload inp 0 1p
 Cwire_bp inp 0 40f
@@ -172,7 +177,8 @@ def tone(folder, polarity):
     name = f"tone_{polarity}"
     offset = -2e-3 if polarity else 2e-3
     source = BANDPASS.format(offset=offset, release=f"{RELEASE:.6g}", moved=f"{RELEASE + 1e-9:.6g}")
-    ngspice.run(deck(polarity, source, stop, 50e-12), folder, name)
+    # a 100 ps largest step moved the injector delay by under 0.4 ps against 50 ps at slow_cold and fast_cold
+    ngspice.run(deck(polarity, source, stop, 100e-12), folder, name)
     table = load(folder)
     os.replace(Path(folder) / "timing.txt", Path(folder) / f"{name}.txt")
     t = table["time"]
@@ -242,48 +248,67 @@ def lag_at_latch(t, signal, placed, start, stop, rising):
     return math.atan2(-sign * quadrature, sign * in_phase) * PERIOD / (2 * math.pi)
 
 
-def latch_instant(folder, amplitude, rising):
-    """Latch instant after phase b's edge for the tone's sine at bp, by bisection on the time of its crossing.
+def sine_source(amplitude, placed, rising):
+    """bp's source for a crossing placed at a time, reached from the sine's crest a quarter period before."""
+    crest = placed - PERIOD / 4
+    return SINE_SOURCE.format(sign=-1 if rising else 1, amplitude=f"{amplitude:.6g}",
+                              start=f"{crest - INSTANT_APPROACH:.9g}", crest=f"{crest:.9g}",
+                              approach=f"{INSTANT_APPROACH:.6g}", omega=f"{2 * math.pi / PERIOD:.9g}")
+
+
+def sine_lag(folder, amplitude):
+    """Delay of the sine at the latch input behind its source, from a run with the phase lines held low.
+
+    The fit runs over half a period about the crossing, where no edge moves vcm."""
+    crest = INSTANT_EDGE - PERIOD / 4
+    # a pattern that starts after the run holds every phase line low
+    ngspice.run(deck(0, sine_source(amplitude, INSTANT_EDGE, True), crest + PERIOD / 2 + 2e-9, INSTANT_STEP,
+                     edge=1.0, track_end=INSTANT_TRACK, reference="reference"), folder, "instant_lag")
+    table = load(folder)
+    return lag_at_latch(table["time"], table["v(inp)"] - table["v(vcm)"], INSTANT_EDGE, crest + 5e-9,
+                        crest + PERIOD / 2, True)
+
+
+def latch_instant(folder, amplitude, lag, rising, early=INSTANT_EARLY, late_end=INSTANT_LATE):
+    """Latch instant after phase b's edge for the tone's sine at bp, by bisection on the time of its crossing
+    between early and late_end, and that time.
 
     The residual offset of the latch moves the instant found with a rising sine and a falling one by the same
     time in opposite directions."""
     direction = "rising" if rising else "falling"
-    runs = []
+    edges = []
 
     def late(crossing):
-        placed = INSTANT_EDGE + crossing
-        # the sine runs half a period from vcm before the crossing, the other way first
-        source = SINE_SOURCE.format(amplitude=f"{amplitude:.6g}", frequency=f"{1 / PERIOD:.6g}",
-                                    start=f"{placed - PERIOD / 2:.9g}", phase=180 if rising else 0)
-        name = f"instant_{direction}_{len(runs)}"
-        ngspice.run(deck(0, source, INSTANT_EDGE + INSTANT_SETTLE, 50e-12, edge=INSTANT_EDGE,
-                         track_end=INSTANT_TRACK, reference="reference"), folder, name)
+        name = f"instant_{direction}_{len(edges)}"
+        ngspice.run(deck(0, sine_source(amplitude, INSTANT_EDGE + crossing, rising), INSTANT_EDGE + INSTANT_SETTLE,
+                         INSTANT_STEP, edge=INSTANT_EDGE, track_end=INSTANT_TRACK, reference="reference"),
+                    folder, name)
         table = load(folder)
-        t = table["time"]
         vdd = float(np.median(table["v(vdd)"]))
-        edge = nearest(measure.crossings(t, table["v(phase_b)"], vdd / 2, True), INSTANT_EDGE, 5e-9)
-        lag = lag_at_latch(t, table["v(inp)"] - table["v(vcm)"], placed, placed - PERIOD / 2 + 10e-9,
-                           INSTANT_EDGE - 1e-9, rising)
+        edges.append(nearest(measure.crossings(table["time"], table["v(phase_b)"], vdd / 2, True), INSTANT_EDGE,
+                             5e-9))
         final = table["v(decided)"][-1]
         if vdd * 0.1 < final < vdd * 0.9:
             raise BenchError(f"{name}: decision not settled at the end of the run")
-        runs.append((edge, lag))
         # a sine that crosses after the latch instant is still on its first side there
         return (final > vdd / 2) != rising
 
-    crossing = measure.bisect(late, INSTANT_EARLY, INSTANT_LATE, INSTANT_TOLERANCE, steps=12)
-    edges, lags = (np.array(values) for values in zip(*runs))
+    crossing = measure.bisect(late, early, late_end, INSTANT_TOLERANCE, steps=12)
     if np.ptp(edges) > 5e-12:
         raise BenchError(f"{direction} sine: phase b edge moved between runs")
-    if np.ptp(lags) > 1e-12:
-        raise BenchError(f"{direction} sine: lag of the latch input changed between runs")
-    return INSTANT_EDGE + crossing + float(np.mean(lags)) - float(np.mean(edges))
+    return INSTANT_EDGE + crossing + lag - float(np.mean(edges)), crossing
 
 
 def aperture(folder, amplitude):
     """Latch instant after phase b's edge, the mean of those for a rising and a falling sine, and both."""
-    rising = latch_instant(folder, amplitude, True)
-    falling = latch_instant(folder, amplitude, False)
+    lag = sine_lag(folder, amplitude)
+    rising, crossing = latch_instant(folder, amplitude, lag, True)
+    # The offset parts the two by tens of picoseconds, so the falling sine is first sought near the rising one's
+    # crossing, and over the whole span if the flip lies outside.
+    try:
+        falling, _ = latch_instant(folder, amplitude, lag, False, crossing - INSTANT_NEAR, crossing + INSTANT_NEAR)
+    except measure.MeasureError:
+        falling, _ = latch_instant(folder, amplitude, lag, False)
     return 0.5 * (rising + falling), rising, falling
 
 

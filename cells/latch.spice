@@ -55,16 +55,18 @@ XRL3 vdd dn vss rppd w=0.5u l=76.8u b=0 ; 40 kOhm, 0.4 V at 10 uA, for a gain of
 XRL4 vdd dp vss rppd w=0.5u l=76.8u b=0
 
 * strobe, phase b gated with en
-* The nand drives a copy of the preamplifier's output nodes, the same rppd into gate capacitance alone. Its delay
-* grows less than the preamplifier's at the slow corners, by about what the inverters and the strongarm's own
-* aperture add there, so the strongarm samples the tone at bp on its zero crossing at every corner. A mim part
-* of the load follows the wcs corner, which the preamplifier barely sees, and made the slow corners late.
+* The nand drives a copy of the preamplifier's output nodes, the same rppd into gate capacitance. Its delay grows
+* less than the preamplifier's at the slow corners, by about what the inverters and the strongarm's own aperture
+* add there, so the strongarm samples the tone at bp on its zero crossing at every corner. A mim part of the load
+* follows the wcs corner, which the preamplifier barely sees, and made the slow corners late, so only the kit's
+* smallest mim is left.
 XMG1 gate phb mid vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMG2 mid en vss vss sg13_hv_nmos w=4u l=0.45u ng=1 ad=1.16p as=1.16p pd=8.58u ps=8.58u
 XMG3 gate phb vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XMG4 gate en vdd vdd sg13_hv_pmos w=2u l=0.4u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u
 XRR gate replica vss rppd w=0.5u l=57.6u b=0
-XCR vss replica vss vss sg13_hv_nmos w=8u l=3.95u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; gate load, about 145 fF, which sets the latch instant on the tone's zero crossing
+XCR vss replica vss vss sg13_hv_nmos w=8u l=3.9u ng=1 ad=2.32p as=2.32p pd=16.58u ps=16.58u ; gate load, about 145 fF with XCM, which sets the latch instant on the tone's zero crossing
+XCM replica vss cap_cmim w=1.14u l=1.14u ; the kit's smallest mim, 2 fF, whose instance keeps the mismatch draws of the devices after it in place
 * three inverters, the first at twice the smallest so that it switches cleanly on the replica's edge, and the
 * strongarm gets a sharp clock
 XMK1 sharp replica vss vss sg13_hv_nmos w=2u l=0.45u ng=1 ad=0.58p as=0.58p pd=4.58u ps=4.58u

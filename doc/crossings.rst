@@ -60,9 +60,9 @@ The other blocks are schematics with wire estimates.
      - 62.4 deg
      - 62.5 deg
    * - delay_ns and skew_ns (timing)
-     - 0.259 ns, +0.146 ns
-     - 0.248 ns, -0.094 ns
-     - 0.338 ns, +0.084 ns
+     - 0.268 ns, +0.154 ns
+     - 0.259 ns, -0.083 ns
+     - 0.350 ns, +0.097 ns
    * - Offset at the latch input, code 63 (offset)
      - 0.53 mV
      - 1.43 mV
@@ -76,7 +76,7 @@ bp's own level from code 22 to code 63, the same cause as that of the offset row
 did not split it. The search there ended at 5.079 MHz, 1.6 % above 5.0 MHz.
 
 The figures come from single-corner runs of this state: the extracted core with its DC path on lp and bp, and the
-latch whose second stage goes idle at done and whose strobe replica is loaded by gate capacitance alone. The trim
-and dvcc figures come from runs before the replica's load changed, which lies off bp's path in the trim deck's
-static latch and outside the dvcc deck. The timing bench
-holds no core, so its figures are schematic.
+latch whose second stage goes idle at done and whose strobe replica is loaded by gate capacitance with the kit's
+smallest mim. The trim and dvcc figures come from runs before the replica's load changed, which lies off bp's path
+in the trim deck's static latch and outside the dvcc deck. The timing bench holds no core, so its figures are
+schematic.

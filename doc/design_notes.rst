@@ -100,10 +100,11 @@ Run time of a full search at fast_cold
    At fast_cold the search runs through all six bits and ends 7.71 us after reset release, and the frontend bench took 331 and 451 s in two whole sign-off runs and 423 s in a run of its own, against the 5 minutes allowed. The transient takes about 41000 time points, 33000 of them during the search, at about 10 ms each. ngspice lowers trtol from 7 to 1 in any deck with XSPICE devices. Four variants of the fast_cold transient deck were run side by side. A 2 ns step limit took 410 s, looser abstol and vntol 382 s, trapezoidal integration 354 s and trapezoidal integration with KLU 344 s, each with the same code, done time and echo swing as the 445 s of the deck as it stands. trtol 7 (set xtrtol) with trapezoidal integration took 150 s but ended the search at code 32 with a false balance, and with gear it stopped with too small a time step. The deck is unchanged and the run time stays open.
 
 Latch instant taken from a rising ramp
-   The timing bench placed the latch instant with a ramp of 2 mV/ns rising through vcm, which began 30 ns before its crossing. The latch's residual offset entered that figure as time, and the ramp's shape came through the preamplifier otherwise than the tone's sine does. It gave 0.234 ns at slow_cold for the latch that the bench below puts at 0.345 ns. The bench now bisects on the crossing of a sine of the tone's amplitude at bp, once rising and once falling, and takes the mean, in which the offset cancels. The sine comes through 100 Ohm with bp's 1 pF load and wire, against the hold's reference, and its crossing is taken at the latch input, 0.13 ns behind the source. Its amplitude is the tone current over gm = w0^2 C1 (C2 + 1.3 pF) R2, with the kit's C1, C2 and R2 at the corner, which is where the search balances: 71.7 mV at typical, 48.7 mV at slow_cold, 63.3 mV at slow_hot and 89.5 mV at fast_cold. The frontend transients showed 50 to 54 mV at slow_cold, 72 to 75 mV at typical and 86 to 95 mV at fast_cold over the search's last bits. The amplitude matters, since in trial runs the instant at slow_cold moved 0.09 ns later from 47 to 76 mV. The bench also carries the afe's wire estimates on the phase lines now, which moved the injector delay by -0.025 ns at slow_cold and slow_hot. On the latch as it stood, the bench gave the latch instant as 0.301 ns at typical, 0.345 ns at slow_cold, 0.312 ns at slow_hot and 0.224 ns at fast_cold. delay_ns was met, at most 0.429 ns, and skew_ns missed its 0.2 ns at slow_cold (+0.288 ns), slow_hot (+0.223 ns) and the ss, bcs, 0 C crossing (+0.214 ns) (timing, single-corner runs, schematic). With 76 mV at slow_cold the trial runs put the instant at 0.41 ns, which with the bench's own injector delay into 4.8 kOhm and 1.3 pF still keeps delay_ns under 0.5 ns.
+   The timing bench placed the latch instant with a ramp of 2 mV/ns rising through vcm, which began 30 ns before its crossing. The latch's residual offset entered that figure as time, and the ramp's shape came through the preamplifier otherwise than the tone's sine does. It gave 0.234 ns at slow_cold for the latch that the bench below puts at 0.347 ns. The bench now bisects on the crossing of a sine of the tone's amplitude at bp, once rising and once falling, and takes the mean, in which the offset cancels. bp leaves vcm after track has fallen and reaches the sine's crest on a raised cosine, then follows the sine for a quarter period to the crossing. In trial runs the instant moved by under 4 ps between half a period and one and a half periods of sine ahead of the crossing. The sine comes through 100 Ohm with bp's 1 pF load and wire, against the hold's reference, and its crossing is taken at the latch input, 0.13 ns behind the source, from a run with the phase lines held. Its amplitude is the tone current over gm = w0^2 C1 (C2 + 1.3 pF) R2, with the kit's C1, C2 and R2 at the corner, which is where the search balances: 71.7 mV at typical, 48.7 mV at slow_cold, 63.3 mV at slow_hot and 89.5 mV at fast_cold. The frontend transients showed 50 to 54 mV at slow_cold, 72 to 75 mV at typical and 86 to 95 mV at fast_cold over the search's last bits. The amplitude matters, since in trial runs the instant at slow_cold moved 0.09 ns later from 47 to 76 mV. The bench also carries the afe's wire estimates on the phase lines now, which moved the injector delay by -0.025 ns at slow_cold and slow_hot. On the latch as it stood, the bench gave the latch instant as 0.305 ns at typical, 0.347 ns at slow_cold, 0.313 ns at slow_hot and 0.227 ns at fast_cold. delay_ns was met, at most 0.433 ns, and skew_ns missed its 0.2 ns at slow_cold (+0.290 ns), slow_hot (+0.223 ns) and the ss, bcs, 0 C crossing (+0.218 ns) (timing, single-corner runs, schematic). With 76 mV at slow_cold the trial runs put the instant at 0.41 ns, which with the bench's own injector delay into 4.8 kOhm and 1.3 pF still keeps delay_ns under 0.5 ns.
 
 Late strobe at the slow corners
-   With the latch instant taken from the tone's sine, the instant lagged the tone's zero crossing by 0.288 ns at slow_cold and 0.223 ns at slow_hot against 0.053 ns at fast_cold. Single runs with the sine's crossing 20 ns ahead of phase b, so that it had passed the preamplifier before the strobe, split the path from fast_cold to slow_cold. The preamplifier's delay to the strongarm's inputs grew by 0.89 ns. The strongarm's clock grew by 0.92 ns, 0.62 ns of it in the replica's RC and 0.28 ns in the three inverters, and the strongarm's own instant after its clock by another 0.08 ns. The replica's load was gate capacitance with a quarter of it mim, whose wcs corner grew the RC along with the rppd at the slow corners, while the preamplifier's nodes carry little mim. With gate capacitance alone the clock grows 0.27 ns less to slow_cold, which takes back what the inverters and the strongarm add there. The load is now an 8u/3.95u gate, sized to put the instant on the tone's zero crossing. skew_ns is +0.041 ns at typical, +0.005 ns at slow_cold, -0.060 ns at slow_hot and +0.048 ns at fast_cold, and delay_ns at most 0.389 ns, at fast_cold (timing, single-corner runs, schematic). At the crossings skew_ns is +0.146 ns (ss, bcs, 0 C), -0.094 ns (ff, wcs, 85 C) and +0.084 ns (ff, 3.0 V, 85 C), with delay_ns at most 0.338 ns. Two changes to the first inverter were probed the same way and dropped. At twice its length it grew 0.04 ns less to slow_cold but 0.09 ns more to slow_hot, and with its pmos twice as wide it grew more at both. The offset bench at slow_cold gave the same range over its eight samples as before, -0.221 to 1.129 mV. The late instant had offset part of the centre's positive terms, so the searches now end higher: at slow_hot on code 59 at 5.090 MHz in place of code 57 at 5.053 MHz, at ff, wcs, 85 C on code 46 at 5.079 MHz in place of code 45 at 5.056 MHz, and at slow_cold on the same code 56 (frontend, single-corner runs, extracted core).
+   With the latch instant taken from the tone's sine, the instant lagged the tone's zero crossing by 0.290 ns at slow_cold and 0.223 ns at slow_hot against 0.057 ns at fast_cold. Single runs with the sine's crossing 20 ns ahead of phase b, so that it had passed the preamplifier before the strobe, split the path from fast_cold to slow_cold. The preamplifier's delay to the strongarm's inputs grew by 0.89 ns. The strongarm's clock grew by 0.92 ns, 0.62 ns of it in the replica's RC and 0.28 ns in the three inverters, and the strongarm's own instant after its clock by another 0.08 ns. The replica's load was gate capacitance with a quarter of it mim, whose wcs corner grew the RC along with the rppd at the slow corners, while the preamplifier's nodes carry little mim. With gate capacitance alone the clock grows 0.27 ns less to slow_cold, which takes back what the inverters and the strongarm add there. Two changes to the first inverter were probed the same way and dropped. At twice its length it grew 0.04 ns less to slow_cold but 0.09 ns more to slow_hot, and with its pmos twice as wide it grew more at both.
+   The first form of the fix removed the mim instance. That moved the mismatch draw of every device after it, and the offset bench's eight samples at typical read other offsets, up to 1.579 mV against 1.429 mV, with one sample's operating point failing. Kept at the same size and shorted, the instance gave the first four samples' offsets as before to the printed digit, so the replica change itself leaves the offset alone. The load is now an 8u/3.9u gate with the kit's smallest mim, 2 fF, whose instance keeps the draws in place and whose corner moves the replica by under 0.01 ns. skew_ns is +0.054 ns at typical, +0.027 ns at slow_cold, -0.044 ns at slow_hot and +0.057 ns at fast_cold, and +0.154 ns (ss, bcs, 0 C), -0.083 ns (ff, wcs, 85 C) and +0.097 ns (ff, 3.0 V, 85 C) at the crossings. delay_ns is at most 0.397 ns, at fast_cold (timing, single-corner runs, schematic). The offset bench gives the same offsets as before at typical samples 1 to 4 and at the three crossings. The late instant had offset part of the centre's positive terms, so some searches now end higher. At ff, wcs, 85 C the search ends on code 46 at 5.079 MHz in place of code 45 at 5.056 MHz, and at the other two crossings on the same codes (frontend, single-corner runs, extracted core).
 
 Tone injector
 -------------

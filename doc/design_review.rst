@@ -176,7 +176,7 @@ round.
        -0.04 ns at fast_cold, where the signed sum hid it.
      - blocker
      - The strobe is delayed by a replica of the preamplifier's output node, gate capacitance behind the same rppd, and delay_ns adds the magnitudes of the injector delay and the aperture. Only about three quarters of the preamplifier's delay follows its load resistors over the corners, while the replica's follows its rppd fully, so the preamplifier was made twice as fast (4.3 ns at typical) to shrink the part that does not track.
-     - strobe_timing at every corner and the crossings, with the latch instant from a rising and a falling sine of the tone's amplitude at bp. It is met at every corner, 0.118 ns at slow_cold to 0.389 ns at fast_cold, and at the crossings (timing, single-corner runs, schematic).
+     - strobe_timing at every corner and the crossings, with the latch instant from a rising and a falling sine of the tone's amplitude at bp. It is met at every corner, 0.135 ns at slow_hot to 0.397 ns at fast_cold, and at the crossings (timing, single-corner runs, schematic).
    * - DR16
      - The dvcc loop gain is taken from the closed loop. A loop broken at the follower's feedback gate gave
        64 degrees at typical against the bench's 58.
@@ -206,7 +206,7 @@ round.
        0.5 ns row.
      - major
      - No cancellation by timing. The latch instant stays on the tone's zero crossing.
-     - The project row skew, within 0.2 ns at every corner. It is met at every corner, from -0.060 ns at slow_hot to +0.048 ns at fast_cold, and at the crossings, -0.094 to +0.146 ns (timing, single-corner runs, schematic).
+     - The project row skew, within 0.2 ns at every corner. It is met at every corner, from -0.044 ns at slow_hot to +0.057 ns at fast_cold, and at the crossings, -0.083 to +0.154 ns (timing, single-corner runs, schematic).
    * - DR21
      - The residue of a polarity swap grows with Q, 0.2 % of A at Q = 1 and 0.57 % at Q = 1.33, with the
        same sign on decisions 1 and 3.
