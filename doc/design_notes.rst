@@ -104,7 +104,7 @@ Latch instant taken from a rising ramp
 
 Late strobe at the slow corners
    With the latch instant taken from the tone's sine, the instant lagged the tone's zero crossing by 0.290 ns at slow_cold and 0.223 ns at slow_hot against 0.057 ns at fast_cold. Single runs with the sine's crossing 20 ns ahead of phase b, so that it had passed the preamplifier before the strobe, split the path from fast_cold to slow_cold. The preamplifier's delay to the strongarm's inputs grew by 0.89 ns. The strongarm's clock grew by 0.92 ns, 0.62 ns of it in the replica's RC and 0.28 ns in the three inverters, and the strongarm's own instant after its clock by another 0.08 ns. The replica's load was gate capacitance with a quarter of it mim, whose wcs corner grew the RC along with the rppd at the slow corners, while the preamplifier's nodes carry little mim. With gate capacitance alone the clock grows 0.27 ns less to slow_cold, which takes back what the inverters and the strongarm add there. Two changes to the first inverter were probed the same way and dropped. At twice its length it grew 0.04 ns less to slow_cold but 0.09 ns more to slow_hot, and with its pmos twice as wide it grew more at both.
-   The first form of the fix removed the mim instance. That moved the mismatch draw of every device after it, and the offset bench's eight samples at typical read other offsets, up to 1.579 mV against 1.429 mV, with one sample's operating point failing. Kept at the same size and shorted, the instance gave the first four samples' offsets as before to the printed digit, so the replica change itself leaves the offset alone. The load is now an 8u/3.9u gate with the kit's smallest mim, 2 fF, whose instance keeps the draws in place and whose corner moves the replica by under 0.01 ns. skew_ns is +0.054 ns at typical, +0.027 ns at slow_cold, -0.044 ns at slow_hot and +0.057 ns at fast_cold, and +0.154 ns (ss, bcs, 0 C), -0.083 ns (ff, wcs, 85 C) and +0.097 ns (ff, 3.0 V, 85 C) at the crossings. delay_ns is at most 0.397 ns, at fast_cold (timing, single-corner runs, schematic). The offset bench gives the same offsets as before at typical samples 1 to 4 and at the three crossings. The late instant had offset part of the centre's positive terms, so some searches now end higher. At ff, wcs, 85 C the search ends on code 46 at 5.079 MHz in place of code 45 at 5.056 MHz, and at the other two crossings on the same codes (frontend, single-corner runs, extracted core).
+   The first form of the fix removed the mim instance. That moved the mismatch draw of every device after it, and the offset bench's eight samples at typical read other offsets, up to 1.579 mV against 1.429 mV, with one sample's operating point failing. Kept at the same size and shorted, the instance gave the first four samples' offsets as before to the printed digit, so the replica change itself leaves the offset alone. The load is now an 8u/3.9u gate with the kit's smallest mim, 2 fF, whose instance keeps the draws in place and whose corner moves the replica by under 0.01 ns. skew_ns is +0.054 ns at typical, +0.027 ns at slow_cold, -0.044 ns at slow_hot and +0.057 ns at fast_cold, and +0.154 ns (ss, bcs, 0 C), -0.083 ns (ff, wcs, 85 C) and +0.097 ns (ff, 3.0 V, 85 C) at the crossings. delay_ns is at most 0.397 ns, at fast_cold (timing, single-corner runs, schematic). The offset bench gives the same offsets as before at typical samples 1 to 4 and at the three crossings. The late instant had offset part of the centre's positive terms, so some searches now end higher. At slow_hot the search ends on code 58 at 5.071 MHz in place of code 57 at 5.053 MHz, and the eight slow_hot mismatch samples end within 5.050 to 5.108 MHz in place of 5.050 to 5.080 MHz, three of them above the stretch row's 5.1 MHz (frontend, whole run of .ci/run, extracted core). The other three corners and the typical samples end as before. At ff, wcs, 85 C the search ends on code 46 at 5.079 MHz in place of code 45 at 5.056 MHz, and at the other two crossings on the same codes (frontend, single-corner runs, extracted core).
 
 Tone injector
 -------------
@@ -180,6 +180,9 @@ Sign-off time counted in iterations
    In the frontend transient the kit's inverter pairs behind the logic's bridges were 56 of its about 400 transistors. Without them the first 5 us at typical took 5 % fewer iterations, each on a seventh fewer transistors, with the same code at every step of the search. The four corners gave the same codes, and centre, Q, noise and THD to four digits, with the kickback within 0.003 mV. The bridges now drive the lines, and the timing bench keeps the pairs on the phase lines, whose edges it measures. A mismatch sample's rows judge only the calibrated centre, so its transient now stops when done has risen, which left 27321 of 37171 time points at slow_hot sample 1 with the same code and centre.
    Three changes to the frontend transient did not serve. A 1 ns largest step stopped at 2.29 us at slow_cold and 2.49 us at fast_cold, 4 to 5 ns after a clock edge, where the strobe replica's first inverter switches. A copy of that inverter's output on a 1 kOhm, 1 pF load, which drew nothing from the latch, carried both past that point, but with it a 1 ns step stopped at 5.79 us and a 2 ns step at 7.56 us at typical. A trtol of 3 in place of the 1 that ngspice sets in any deck with XSPICE devices stopped at typical and fast_cold and changed the final code at slow_hot from 57 to 58. Looser abstol and vntol saved at most 7 % of the iterations. The largest step stays at 0.5 ns.
    At a 50 ps largest step in place of 10 ps, the timing bench's aperture runs gave the same latch instant at typical, slow_cold and fast_cold and one 1.5 ps later at slow_hot, within the bisection's 2 ps. Its tone runs now measure from the second phase b edge in place of the third, which moved the injector delay by under 0.1 ps. With all of these changes the whole .ci/run took 1035 s on a clean clone on eight cores, against 2101 s and 2252 s in the two whole runs before them, and the frontend runs in it took 139 to 280 s each, against 271 to 474 s in the first of those.
+
+Sign-off over its 30 minutes with the tone's sine
+   With the latch instant taken from the tone's sine in both the timing and the model bench, the whole .ci/run took 2031 s on a clean clone. Each instant run had carried half a period of sine at a 50 ps largest step, and each direction took ten runs. Each run now reaches the sine's crest on a raised cosine and follows it for a quarter period, at a 100 ps largest step. Run alone at slow_cold, a half-period run took 8.4 s at 50 ps and 6.7 s at 100 ps with the same instant, and the shorter run covers 86 ns in place of 116 ns. The falling sine is sought first within 0.16 ns of the rising one's crossing, seven runs in place of ten, and the lag of the latch input comes from one run with the phase lines held. The tone runs take a 100 ps step as well, which moved the injector delay by under 0.4 ps at slow_cold and fast_cold. The instants moved by under 9 ps at the four corners. The offset deck reads bp's level from its transient's own operating point instead of a separate op. The timing bench then took 611 s over the four corners against 851 s, and the model bench's instant about 105 s a corner. The next whole run still took 2191 s, with the trim and terms benches, which neither run changed, 8 % and 20 % slower than in the first, and the frontend runs 192 to 362 s. The time stays in the pending list.
 
 Time points printed at eight digits
    The frontend bench failed at the ss, bcs, 0 C crossing with an abscissa that was not strictly increasing. numdgt 8 printed two time points near 2.6 us as the same number. The transient and small-signal decks now print twelve digits.

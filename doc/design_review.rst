@@ -82,8 +82,9 @@ Findings on the first plan
        clean clone. After the changes that the design notes record under the sign-off time, it took 1035 s on
        a clean clone on eight cores, and the frontend bench's runs, which print their run time
        (``runtime_s``), took 139 to 280 s each against the 5 minute cap. With the model bench and the terms
-       bench added it took 1660 s, and four frontend runs took 312 to 348 s, over the cap. That stands in
-       the pending list.
+       bench added it took 1660 s, and four frontend runs took 312 to 348 s, over the cap. With the latch
+       instant taken from the tone's sine it took 2031 s and then 2191 s, and nine frontend runs took 326 to
+       362 s. That stands in the pending list.
 
 Cases from the second review
 ----------------------------

@@ -5,12 +5,16 @@ Every bench of the whole front end now simulates the drawn core's extracted netl
 merged and its capacitance. The table below sets each figure of the four corners on the core's schematic beside
 the same figure on the extracted core, so that what the drawing moved can be read directly.
 
-The schematic column comes from single-corner runs of ``signoff sim --schematic`` on this state of the design,
-with the wire estimates of the core's ports that the afe, the dvcc bench and the offset bench carried before the
-core was drawn put back in a scratch copy. The extracted column comes from the whole ``signoff run`` of
-``.ci/run`` on a clean clone of this state, except the offset, whose rows run mismatch samples only there and
-whose nominal figure comes from single-corner runs of ``signoff sim`` on the extracted core. Both sides use the
-latch whose second stage goes idle at done, and both carry the DC path on lp and bp. No mismatch is drawn.
+The schematic column comes from single-corner runs of ``signoff sim --schematic``, with the wire estimates of the
+core's ports that the afe, the dvcc bench and the offset bench carried before the core was drawn put back in a
+scratch copy. The extracted column comes from the whole ``signoff run`` of ``.ci/run`` on a clean clone, except the
+offset, whose rows run mismatch samples only there and whose nominal figure comes from single-corner runs of
+``signoff sim`` on the extracted core. Both sides use the latch whose second stage goes idle at done, and both
+carry the DC path on lp and bp. No mismatch is drawn. Both columns were run before the strobe replica's load became
+gate capacitance, which moves the latch instant and with it the searches' final codes, so the comparison holds the
+same latch on both sides. On the extracted core the change ended the search at slow_hot one code higher, at 5.071
+MHz with Q 0.768 and the gain peak at 5.152 MHz, and left the other corners' figures as they stand below apart from
+the step at bp across the strobe. The README gives the figures of the present state.
 
 .. list-table::
    :header-rows: 1

@@ -84,19 +84,19 @@ bench, extracted core).
      - slow_hot
      - fast_cold
    * - Final code, model / transistors
-     - 24 / 23
+     - 23 / 23
      - 56 / 56
-     - 58 / 57
+     - 59 / 58
      - 5 / 5
    * - Calibrated centre, MHz, model / transistors
-     - 5.050 / 5.028
+     - 5.025 / 5.028
      - 5.053 / 5.057
-     - 5.067 / 5.053
+     - 5.085 / 5.071
      - 5.035 / 5.035
    * - centre_error_pct (locked row, within 3 %)
-     - 0.44
+     - 0.06
      - 0.09
-     - 0.27
+     - 0.26
      - 0.01
    * - Centre at code 0, MHz, model / transistors
      - 4.033 / 4.032
@@ -121,12 +121,12 @@ bench, extracted core).
    * - Q at the transistors' code, model / transistors
      - 0.969 / 0.964
      - 0.785 / 0.779
-     - 0.777 / 0.771
+     - 0.774 / 0.768
      - 1.228 / 1.226
    * - Noise at 5 MHz, pA/rtHz, model / transistors
      - 6.66 / 6.67
      - 6.24 / 6.26
-     - 7.17 / 7.18
+     - 7.18 / 7.19
      - 6.61 / 6.62
    * - Largest centre step, % of 5.0 MHz, model
      - 1.169
@@ -135,8 +135,8 @@ bench, extracted core).
      - 1.387
 
 Every row is met at every corner. At a fixed code the model's centre agrees with the transistors' within 0.05 %,
-and its largest step with the trim deck's to the printed digit. The final codes differ by one at typical and
-slow_hot, where the transistors' search ends one code lower.
+and its largest step with the trim deck's to the printed digit. The final codes differ by one at slow_hot,
+where the transistors' search ends one code lower.
 
 Terms
 -----
@@ -175,40 +175,40 @@ held level against vcm, which the bench feeds through 20 Ohm.
      - -0.013
      - +0.022
    * - Latch instant
-     - -0.20
-     - -0.48
-     - -0.24
-     - -0.06
+     - -0.29
+     - -0.25
+     - -0.14
+     - -0.26
    * - All steady terms together
-     - +0.40
-     - +0.10
-     - +0.43
-     - +1.05
+     - +0.31
+     - +0.31
+     - +0.51
+     - +0.86
    * - Dead zone, half width
-     - 0.04
+     - 0.02
      - 0.56
      - 0.33
      - 0.23
    * - DAC step
-     - -0.02
-     - -0.15
-     - -0.27
-     - -0.63
+     - -0.42
+     - -0.36
+     - -0.00
+     - -0.44
    * - Rz opening at done
      - +0.20
      - +0.57
      - +0.63
      - -0.03
    * - Offset at the final code, mV
-     - +0.062
+     - +0.032
      - +0.499
-     - +0.374
+     - +0.364
      - -0.612
    * - Latch instant after phase b, ns
-     - 0.110
-     - 0.234
-     - 0.105
-     - 0.023
+     - 0.182
+     - 0.084
+     - 0.045
+     - 0.227
 
 The harmonic term lies within the plan's 0.3 to 1.1 % at typical, slow_cold and slow_hot and at 0.24 % at
 fast_cold, and the project row ``harmonic_term`` holds it between 0 and 1.1 % on the terms bench. The swap's residue

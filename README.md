@@ -39,31 +39,31 @@ core's schematic beside the extracted one.
 
 | figure | limit | typical | worst | run |
 |---|---|---|---|---|
-| centre after calibration | 4.8 to 5.2 MHz | 5.028 MHz | 5.057 MHz, slow_cold | frontend, extracted core |
-| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 4.986 to 5.086 MHz | 5.050 to 5.080 MHz, slow_hot | frontend, extracted core |
-| centre with Rz shorted, as the search sees it | reported | 5.014 MHz | 5.034 MHz, fast_cold | frontend, extracted core |
+| centre after calibration | 4.8 to 5.2 MHz | 5.028 MHz | 5.071 MHz, slow_hot | frontend, extracted core |
+| centre under mismatch, eight samples | 4.8 to 5.2 MHz, 4.9 to 5.1 MHz (stretch) | 4.986 to 5.086 MHz | 5.050 to 5.108 MHz, slow_hot, three samples over the stretch row's 5.1 MHz | frontend, extracted core |
+| centre with Rz shorted, as the search sees it | reported | 5.014 MHz | 5.035 MHz, slow_hot | frontend, extracted core |
 | centre at code 22, before calibration | reported | 4.992 MHz | 4.276 to 5.839 MHz | frontend, extracted core |
-| calibrated code | | 23 | 5 at fast_cold, 57 at slow_hot | frontend, extracted core |
-| Q after calibration | 0.7 to 1.4 | 0.964 | 0.771 at slow_hot, 1.226 at fast_cold | frontend, extracted core |
+| calibrated code | | 23 | 5 at fast_cold, 58 at slow_hot | frontend, extracted core |
+| Q after calibration | 0.7 to 1.4 | 0.964 | 0.768 at slow_hot, 1.226 at fast_cold | frontend, extracted core |
 | gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.150 MHz | 5.168 MHz, fast_cold | frontend, extracted core |
 | calibration time | at most 10 us | 7.71 us | 7.71 us, and 4.11 us at slow_cold where a balance ended the search | frontend, extracted core |
-| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 168.1 mV | 125.7 to 235.1 mV | frontend, extracted core |
+| bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 168.1 mV | 124.8 to 235.1 mV | frontend, extracted core |
 | THD of that swing | at most 2 % | 0.60 % | 1.02 %, fast_cold | frontend, extracted core |
 | supply current after done | at most 0.6 mA at typical | 0.432 mA | | frontend, extracted core |
-| input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.67 pA/rtHz | 7.18 pA/rtHz, slow_hot | frontend, .noise, extracted core |
-| step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.080 mV | 0.160 mV, fast_cold | frontend, extracted core |
+| input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.67 pA/rtHz | 7.19 pA/rtHz, slow_hot | frontend, .noise, extracted core |
+| step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.087 mV | 0.160 mV, fast_cold | frontend, extracted core |
 | largest centre step between codes | at most 1.5 % | 1.169 % | 1.387 %, fast_cold | trim, extracted core |
 | centre at code 0 | at most 4.95 MHz | 4.032 MHz | 4.714 MHz, fast_cold | trim, extracted core |
 | centre at code 63 | at least 5.05 MHz | 6.041 MHz | 5.120 MHz, slow_hot | trim, extracted core |
 | X follower phase margin, whole front end | at least 45 deg | 64.0 deg | 63.2 deg, fast_cold | dvcc, extracted core |
 | X follower phase margin, core alone | at least 45 deg | 63.8 deg | 62.9 deg, fast_cold | loop, extracted core without the merge |
-| latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.255 ns | 0.318 ns, slow_cold | timing, schematic |
-| latch instant against the tone's zero crossing | within 0.2 ns (project row) | -0.036 ns | +0.151 ns at slow_cold, -0.157 ns at fast_cold | timing, schematic |
+| latch aperture plus injector delay, magnitudes | at most 0.5 ns | 0.310 ns | 0.397 ns, fast_cold | timing, schematic |
+| latch instant against the tone's zero crossing | within 0.2 ns (project row) | +0.054 ns | -0.044 ns at slow_hot, +0.057 ns at fast_cold | timing, schematic |
 | offset at the latch input, code 63, eight samples | 1.3 mV at typical, 0.7 mV at the slow corners (project rows) | -0.071 to 1.429 mV (missed) | -0.220 to 1.130 mV, slow_cold (missed), -0.520 to 0.830 mV, slow_hot (missed) | offset, extracted core |
 | calibration logic bench failures | 0 | 0 of 449 cases | | logic, Icarus |
-| calibrated centre, model against transistors | within 3 % | 0.44 % | 0.44 %, typical | model, extracted core |
+| calibrated centre, model against transistors | within 3 % | 0.06 % | 0.26 %, slow_hot | model, extracted core |
 | model's centre at codes 0, 22 and 63 against the transistors' | within 1 % (project row) | 0.022 % | 0.047 %, fast_cold | model, extracted core |
-| model's final code against the transistors' | within one code (project row) | 24 against 23 | one code at typical and slow_hot | model, extracted core |
+| model's final code against the transistors' | within one code (project row) | 23 against 23 | one code at slow_hot | model, extracted core |
 | model's Q at the transistors' code | within 5 % (project row) | 0.44 % | 0.79 %, slow_hot | model, extracted core |
 | model's noise at 5 MHz | within 10 % (project row) | 0.16 % | 0.20 %, slow_cold | model, extracted core |
 | shift of the search's balance by the tone's harmonics | 0 to 1.1 % (project row) | +0.33 % | +0.24 % at fast_cold, +0.46 % at slow_hot | terms, model from block runs |
@@ -179,9 +179,9 @@ compare the DC path on lp and bp with none on the core's schematic at the four c
 
 `.ci/run` installs what it needs, builds the cosimulation library, the layout and the merged netlist, runs the tests and the kit's
 rules of our own, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its
-own run time. On a clean clone of this state it took 1660 s on a machine with eight cores. Each frontend run in
-it took 118 to 348 s, four of them over the design review's 5 minute cap, and each model run 480 to 532 s
-(`runtime_s`).
+own run time. On a clean clone of this state it took 2191 s on a machine with eight cores, over its 30 minutes,
+which stands in `signoff/pending`. Each frontend run in it took 192 to 362 s, nine of them over the design review's
+5 minute cap, and each model run 677 to 757 s (`runtime_s`).
 
 | bench | kind | figures |
 |---|---|---|
