@@ -29,7 +29,8 @@ INSTANT_TRACK = 2e-9
 INSTANT_APPROACH = 20e-9
 INSTANT_EDGE = 74e-9
 INSTANT_SETTLE = 12e-9
-# a 100 ps largest step gave the same instant as 50 ps at slow_cold to 0.01 ps in a quarter less time
+# a 100 ps largest step gave the same instant as 50 ps at slow_cold to 0.01 ps, with half a period of sine, in a
+# quarter less time
 INSTANT_STEP = 100e-12
 # crossings tried, after the pattern's edge on the 1.2 V side, which leads phase b at the latch by 0.5 to 1.3 ns
 INSTANT_EARLY = 0.0
@@ -235,9 +236,7 @@ def bandpass_amplitude(current, passives):
 
 
 def lag_at_latch(t, signal, placed, start, stop, rising):
-    """Delay of the sine at the latch input behind the source's sine, from a fit over start to stop.
-
-    The phase b edge moves vcm for a moment near the crossing, so the lag is fitted ahead of that edge."""
+    """Delay of the sine at the latch input behind the source's sine, from a fit over start to stop."""
     times, values = measure.window(t, signal, start, stop)
     angle = 2 * math.pi / PERIOD * (times - placed)
     basis = np.column_stack([np.sin(angle), np.cos(angle), np.ones_like(angle)])
