@@ -109,8 +109,9 @@ Xhold inp tracking reference vcm vdd 0 hold
 """
 
 # the trapezoidal rule leaves a slow false current on the steering nodes with these models
+# A 1 TOhm shunt on every node carries the operating point of a mismatch sample whose gmin stepping failed.
 CONTROL = """
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 rshunt=1e12
 .tran {step} {stop} 0 {step}
 .control
 set num_threads=1
