@@ -242,7 +242,7 @@ run them on ``benches/records.toml``, outside CI, and their results follow with 
 Noise spectrum
 ~~~~~~~~~~~~~~
 
-The model's input-referred noise at its own final code (24) from 1 to 20 MHz, against the transistors' .noise
+The model's input-referred noise at its own final code (23) from 1 to 20 MHz, against the transistors' .noise
 sweep of the calibrated deck at the same code, typical, extracted core (``make model-noise``, run of this state).
 The model reads each block's density at each frequency.
 
@@ -258,87 +258,87 @@ The model reads each block's density at each frequency.
      - dvcc
      - R1, R2, Rz
    * - 1.000
-     - 18.686
-     - 18.701
+     - 18.619
+     - 18.634
      - -0.08
-     - 18.03
+     - 17.96
      - 3.96
      - 2.70
    * - 1.313
-     - 14.627
-     - 14.642
-     - -0.11
-     - 13.81
+     - 14.577
+     - 14.592
+     - -0.10
+     - 13.76
      - 3.86
      - 2.70
    * - 1.724
-     - 11.685
-     - 11.701
+     - 11.648
+     - 11.664
      - -0.14
-     - 10.68
+     - 10.64
      - 3.78
      - 2.71
    * - 2.264
-     - 9.597
-     - 9.613
+     - 9.569
+     - 9.586
      - -0.17
-     - 8.37
+     - 8.33
      - 3.72
      - 2.72
    * - 2.972
-     - 8.162
-     - 8.178
+     - 8.141
+     - 8.157
      - -0.20
-     - 6.69
+     - 6.66
      - 3.69
      - 2.75
    * - 3.903
-     - 7.214
-     - 7.229
+     - 7.198
+     - 7.213
      - -0.20
-     - 5.49
+     - 5.47
      - 3.67
      - 2.79
    * - 5.125
-     - 6.631
-     - 6.642
+     - 6.618
+     - 6.629
      - -0.17
-     - 4.66
+     - 4.64
      - 3.67
      - 2.85
    * - 6.729
-     - 6.315
-     - 6.322
+     - 6.304
+     - 6.312
      - -0.12
-     - 4.10
+     - 4.08
      - 3.69
      - 2.96
    * - 8.835
-     - 6.206
-     - 6.210
+     - 6.197
+     - 6.202
      - -0.07
-     - 3.73
+     - 3.72
      - 3.75
      - 3.12
    * - 11.601
-     - 6.278
-     - 6.280
+     - 6.271
+     - 6.273
      - -0.03
-     - 3.50
+     - 3.49
      - 3.85
      - 3.38
    * - 15.232
-     - 6.539
-     - 6.539
+     - 6.532
+     - 6.532
      - -0.01
-     - 3.35
+     - 3.34
      - 4.04
      - 3.77
    * - 20.000
-     - 7.025
-     - 7.023
+     - 7.019
+     - 7.018
      - +0.02
-     - 3.24
+     - 3.23
      - 4.34
      - 4.31
 
@@ -365,32 +365,32 @@ model-thd``, runs of this state, extracted core).
      - fast_cold bp, mVpp
    * - 10
      - 0.035
-     - 41.0
+     - 41.4
      - 0.060
      - 55.9
    * - 20
      - 0.068
-     - 82.1
+     - 82.9
      - 0.128
      - 112.4
    * - 40
-     - 0.125
-     - 165.0
+     - 0.128
+     - 166.8
      - 0.319
      - 229.7
    * - 60
-     - 0.249
-     - 250.0
+     - 0.254
+     - 252.7
      - 0.763
      - 359.1
    * - 80
-     - 0.864
-     - 338.5
+     - 0.845
+     - 342.3
      - 4.248
      - 505.6
    * - 40, transistors
-     - 0.598
-     - 166.3
+     - 0.596
+     - 168.1
      - 1.021
      - 235.1
 
@@ -420,14 +420,14 @@ parameter file and runs the search (``make model-mismatch``, run of this state, 
      - 1000 draws
      - the 16 samples' own files
    * - Mean
-     - 5.040 MHz
-     - 5.043 MHz
+     - 5.037 MHz
+     - 5.032 MHz
    * - Standard deviation
-     - 0.376 %
-     - 0.432 %
+     - 0.289 %
+     - 0.303 %
    * - Extremes
-     - 4.972 to 5.098 MHz
-     - 5.004 to 5.076 MHz
+     - 4.996 to 5.080 MHz
+     - 5.001 to 5.055 MHz
    * - Outside 4 % of 5.0 MHz
      - 0
      - 0
@@ -435,11 +435,13 @@ parameter file and runs the search (``make model-mismatch``, run of this state, 
      - 0
      - 0
    * - Final codes
-     - 17 to 30
+     - 17 to 33
      - 20 to 27
 
-Each sample's deviations put on the nominal file give the sample's own calibrated centre within 0.05 % and its
-final code. The draws leave out alpha, the port admittances beyond what R1, C1 and C2 absorb at code 22, the
-surroundings, the compression ratios, Rz and its switch, and any dependence of the deviations on frequency. The
-passives' block run simulates the kit's devices apart from the core's, so under mismatch they are other devices.
+Each sample's deviations put on the nominal file give the sample's own final code in fourteen of the sixteen
+samples. In the other two the search ends one code away, and the calibrated centre differs by up to 0.63 %, while
+at code 22 every replay's centre lies within 0.05 % of the sample's own. The draws leave out alpha, the port
+admittances beyond what R1, C1 and C2 absorb at code 22, the surroundings, the compression ratios, Rz and its
+switch, and any dependence of the deviations on frequency. The passives' block run simulates the kit's devices
+apart from the core's, so under mismatch they are other devices.
 The transistors' own eight samples at typical calibrated within 4.986 to 5.086 MHz in the whole sign-off run.
