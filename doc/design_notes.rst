@@ -182,7 +182,7 @@ Sign-off time counted in iterations
    At a 50 ps largest step in place of 10 ps, the timing bench's aperture runs gave the same latch instant at typical, slow_cold and fast_cold and one 1.5 ps later at slow_hot, within the bisection's 2 ps. Its tone runs now measure from the second phase b edge in place of the third, which moved the injector delay by under 0.1 ps. With all of these changes the whole .ci/run took 1035 s on a clean clone on eight cores, against 2101 s and 2252 s in the two whole runs before them, and the frontend runs in it took 139 to 280 s each, against 271 to 474 s in the first of those.
 
 Sign-off over its 30 minutes with the tone's sine
-   With the latch instant taken from the tone's sine in both the timing and the model bench, the whole .ci/run took 2031 s on a clean clone. Each instant run had carried half a period of sine at a 50 ps largest step, and each direction took ten runs. Each run now reaches the sine's crest on a raised cosine and follows it for a quarter period, at a 100 ps largest step. Run alone at slow_cold, a half-period run took 8.4 s at 50 ps and 6.7 s at 100 ps with the same instant, and the shorter run covers 86 ns in place of 116 ns. The falling sine is sought first within 0.16 ns of the rising one's crossing, seven runs in place of ten, and the lag of the latch input comes from one run with the phase lines held. The tone runs take a 100 ps step as well, which moved the injector delay by under 0.4 ps at slow_cold and fast_cold. The instants moved by under 9 ps at the four corners. The offset deck reads bp's level from its transient's own operating point instead of a separate op. The timing bench then took 611 s over the four corners against 851 s, and the model bench's instant about 105 s a corner. The next whole run still took 2191 s, with the trim and terms benches, which neither run changed, 8 % and 20 % slower than in the first, and the frontend runs 192 to 362 s. The time stays in the pending list.
+   With the latch instant taken from the tone's sine in both the timing and the model bench, the whole .ci/run took 2031 s on a clean clone. Each instant run had carried half a period of sine at a 50 ps largest step, and each direction took ten runs. Each run now reaches the sine's crest on a raised cosine and follows it for a quarter period, at a 100 ps largest step. Run alone at slow_cold, a half-period run took 8.4 s at 50 ps and 6.7 s at 100 ps with the same instant, and the shorter run covers 86 ns in place of 116 ns. The falling sine is sought first within 0.16 ns of the rising one's crossing, seven runs in place of ten, and the lag of the latch input comes from one run with the phase lines held. The tone runs take a 100 ps step as well, which moved the injector delay by under 0.4 ps at slow_cold and fast_cold. The instants moved by under 9 ps at the four corners. The offset deck reads bp's level from its transient's own operating point instead of a separate op. The timing bench then took 611 s over the four corners against 851 s, and the model bench's instant about 105 s a corner. The next two whole runs still took 2191 and 2320 s. Over the three runs the trim bench took 1122, 1212 and 1311 s of processor time and the terms bench 611, 732 and 823 s, though no run changed either. The time stays in the pending list.
 
 Time points printed at eight digits
    The frontend bench failed at the ss, bcs, 0 C crossing with an abscissa that was not strictly increasing. numdgt 8 printed two time points near 2.6 us as the same number. The transient and small-signal decks now print twelve digits.

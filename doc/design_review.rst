@@ -83,8 +83,9 @@ Findings on the first plan
        a clean clone on eight cores, and the frontend bench's runs, which print their run time
        (``runtime_s``), took 139 to 280 s each against the 5 minute cap. With the model bench and the terms
        bench added it took 1660 s, and four frontend runs took 312 to 348 s, over the cap. With the latch
-       instant taken from the tone's sine it took 2031 s and then 2191 s, and nine frontend runs took 326 to
-       362 s. That stands in the pending list.
+       instant taken from the tone's sine three runs took 2031, 2191 and 2320 s, while the trim and terms
+       benches, which the change left alone, slowed from run to run, and in the last eleven frontend runs took
+       306 to 413 s. That stands in the pending list.
 
 Cases from the second review
 ----------------------------

@@ -179,9 +179,9 @@ compare the DC path on lp and bp with none on the core's schematic at the four c
 
 `.ci/run` installs what it needs, builds the cosimulation library, the layout and the merged netlist, runs the tests and the kit's
 rules of our own, prints `signoff/pending`, runs `signoff run` on each configuration in `signoff/`, and prints its
-own run time. On a clean clone of this state it took 2191 s on a machine with eight cores, over its 30 minutes,
-which stands in `signoff/pending`. Each frontend run in it took 192 to 362 s, nine of them over the design review's
-5 minute cap, and each model run 677 to 757 s (`runtime_s`).
+own run time. On a clean clone of this state it took 2320 s on a machine with eight cores, over its 30 minutes,
+which stands in `signoff/pending`. Each frontend run in it took 199 to 413 s, eleven of them over the design
+review's 5 minute cap, and each model run 655 to 742 s (`runtime_s`).
 
 | bench | kind | figures |
 |---|---|---|
