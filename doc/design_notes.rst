@@ -106,6 +106,9 @@ Late strobe at the slow corners
    With the latch instant taken from the tone's sine, the instant lagged the tone's zero crossing by 0.290 ns at slow_cold and 0.223 ns at slow_hot against 0.057 ns at fast_cold. Single runs with the sine's crossing 20 ns ahead of phase b, so that it had passed the preamplifier before the strobe, split the path from fast_cold to slow_cold. The preamplifier's delay to the strongarm's inputs grew by 0.89 ns. The strongarm's clock grew by 0.92 ns, 0.62 ns of it in the replica's RC and 0.28 ns in the three inverters, and the strongarm's own instant after its clock by another 0.08 ns. The replica's load was gate capacitance with a quarter of it mim, whose wcs corner grew the RC along with the rppd at the slow corners, while the preamplifier's nodes carry little mim. With gate capacitance alone the clock grows 0.27 ns less to slow_cold, which takes back what the inverters and the strongarm add there. Two changes to the first inverter were probed the same way and dropped. At twice its length it grew 0.04 ns less to slow_cold but 0.09 ns more to slow_hot, and with its pmos twice as wide it grew more at both.
    The first form of the fix removed the mim instance. That moved the mismatch draw of every device after it, and the offset bench's eight samples at typical read other offsets, up to 1.579 mV against 1.429 mV, with one sample's operating point failing. Kept at the same size and shorted, the instance gave the first four samples' offsets as before to the printed digit, so the replica change itself leaves the offset alone. The load is now an 8u/3.9u gate with the kit's smallest mim, 2 fF, whose instance keeps the draws in place and whose corner moves the replica by under 0.01 ns. skew_ns is +0.054 ns at typical, +0.027 ns at slow_cold, -0.044 ns at slow_hot and +0.057 ns at fast_cold, and +0.154 ns (ss, bcs, 0 C), -0.083 ns (ff, wcs, 85 C) and +0.097 ns (ff, 3.0 V, 85 C) at the crossings. delay_ns is at most 0.397 ns, at fast_cold (timing, single-corner runs, schematic). The offset bench gives the same offsets as before at typical samples 1 to 4 and at the three crossings. The late instant had offset part of the centre's positive terms, so some searches now end higher. At slow_hot the search ends on code 58 at 5.071 MHz in place of code 57 at 5.053 MHz, and the eight slow_hot mismatch samples end within 5.050 to 5.108 MHz in place of 5.050 to 5.080 MHz, three of them above the stretch row's 5.1 MHz (frontend, whole run of .ci/run, extracted core). The other three corners and the typical samples end as before. At ff, wcs, 85 C the search ends on code 46 at 5.079 MHz in place of code 45 at 5.056 MHz, and at the other two crossings on the same codes (frontend, single-corner runs, extracted core).
 
+Operating point of the latch instant decks under mismatch
+   The model's mismatch record failed at typical sample 11, in the first of the latch instant decks, which now hold the hold and its reference on the latch input. gmin stepping, source stepping and the transient operating point all failed, with ngspice naming vdd. A 1 TOhm shunt on every node, as the frontend transient already has, carried the deck through, and the timing bench gives the same figures at typical and slow_cold to five digits. The timing decks now carry it.
+
 Tone injector
 -------------
 
