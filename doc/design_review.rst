@@ -312,3 +312,9 @@ model, which ``doc/model.rst`` describes.
      - major
      - A rising and a falling sine of the tone's amplitude, and a replica load of gate capacitance alone.
      - skew and strobe_timing rows.
+   * - DR30
+     - The transducer, iref and the centre went unnamed. With 2 pF at in the gain peak exceeds 5.2 MHz
+       at every corner.
+     - minor
+     - Stated in the README.
+     - The frontend's .ac deck at 2 pF, outside CI.

@@ -26,9 +26,38 @@ code -->| dac        |---------->| core                                  |
                                          latch_en, track                  |
 ```
 
+## Pins
+
+The analog top is `afe` in `cells/afe.spice`, and the calibration logic `tune` in `rtl/tune.sv` drives its
+1.2 V lines. iref is 10 uA at 27 C, proportional to absolute temperature.
+
+| pin | direction | level | use |
+|---|---|---|---|
+| in | input | current | echo current from the transducer, node A of the filter |
+| bp, lp, hp | output | analog, about vcm | bandpass, lowpass and highpass outputs, bp loaded by 1 pF in every bench |
+| vcm | input | 1.8 V | common-mode level, fed through 20 Ohm in the benches |
+| iref | input | 10 uA at 27 C, PTAT | reference current sourced into the afe, from a 10 MOhm source in the benches |
+| code5 to code0, ph2 to ph0, pol, inj_en, latch_en, track | input | 1.2 V logic | DAC code, injector phases and polarity, tone enable, latch enable and hold tracking, from `tune` |
+| decision | output | 1.2 V logic | the latch's decision, to `tune` |
+| vdd, vddd, vss | supply | 3.0 to 3.6 V, 1.2 V, 0 V | analog and logic supplies |
+
+| tune port | direction | use |
+|---|---|---|
+| clk | input | 40 MHz clock |
+| rst_n | input | low-active reset, whose release starts the search |
+| decision | input | from the afe |
+| code[5:0], ph[2:0], pol, inj_en, latch_en, track | output | to the afe |
+| done | output | high once the code is set |
+
 ## Results
 
-Every figure below comes from the whole `signoff run` of `.ci/run` on a clean clone of this state of the design. The filter core is the drawn core's extracted netlist in every run, with its parallel
+Every figure is for a transducer of 1 pF and 100 kOhm from in to vcm, pad included. More capacitance at in
+raises the gain peak and the -3 dB band, which the calibration does not correct: with 2 pF the gain peak lies
+above 5.2 MHz at every corner, 5.44 to 5.67 MHz, while the centre stays at 4.996 to 5.019 MHz and Q falls by 1.2 to
+2.5 % (the frontend bench's calibrated .ac deck with 2 pF, at the code that the whole run calibrated with 1 pF at
+each corner, extracted core, single runs outside CI).
+
+The table's figures come from the whole `signoff run` of `.ci/run` on a clean clone of this state of the design. The filter core is the drawn core's extracted netlist in every run, with its parallel
 fingers merged, and the other blocks are schematics with wire estimates. The value column is the typical corner
 (tt, 3.3 V, 27 C), and the worst column is the worst of the four corners (typical, slow_cold, slow_hot, fast_cold)
 with the corner named, or the range over the mismatch samples where the row has them. Rows that are not met stand
@@ -36,6 +65,10 @@ in `signoff/pending` with their best figures. The sign-off's own table marks eve
 'on the schematic', since the blocks around the core are schematics, while the netlist of each of its runs
 (`cells.spice` in the run's folder) holds the core as extracted by the project. `doc/extracted_core.rst` sets each figure of the four corners on the
 core's schematic beside the extracted one.
+
+The centre is the pole frequency, where V(bp)/I(in) crosses zero phase, and Q is the centre over the -3 dB
+bandwidth. The geometric mean of the -3 dB edges lies above the centre and exceeds 5.2 MHz at slow_cold and
+slow_hot, as the table's row for it shows.
 
 | figure | limit | typical | worst | run |
 |---|---|---|---|---|
@@ -45,6 +78,7 @@ core's schematic beside the extracted one.
 | centre at code 22, before calibration | reported | 4.992 MHz | 4.276 to 5.839 MHz | frontend, extracted core |
 | calibrated code | | 23 | 5 at fast_cold, 58 at slow_hot | frontend, extracted core |
 | Q after calibration | 0.7 to 1.4 | 0.964 | 0.768 at slow_hot, 1.226 at fast_cold | frontend, extracted core |
+| geometric mean of the -3 dB edges after calibration | reported | 5.176 MHz | 5.217 MHz at slow_cold, 5.235 MHz at slow_hot | frontend, extracted core |
 | gain peak after calibration | 4.8 to 5.2 MHz (project row) | 5.150 MHz | 5.168 MHz, fast_cold | frontend, extracted core |
 | calibration time | at most 10 us | 7.71 us | 7.71 us, and 4.11 us at slow_cold where a balance ended the search | frontend, extracted core |
 | bandpass swing, 40 uA peak-to-peak echo | 150 to 250 mV at typical, 110 to 330 mV | 168.1 mV | 124.8 to 235.1 mV | frontend, extracted core |
@@ -52,7 +86,7 @@ core's schematic beside the extracted one.
 | supply current after done | at most 0.6 mA at typical | 0.432 mA | | frontend, extracted core |
 | input-referred noise at 5 MHz | at most 8 pA/rtHz | 6.67 pA/rtHz | 7.19 pA/rtHz, slow_hot | frontend, .noise, extracted core |
 | step at bp across the StrongARM's decision | under 0.3 mV (budget) | 0.087 mV | 0.160 mV, fast_cold | frontend, extracted core |
-| largest centre step between codes | at most 1.5 % | 1.169 % | 1.387 %, fast_cold | trim, extracted core |
+| largest centre step between codes, in % of 5.0 MHz | at most 1.5 % | 1.169 % | 1.387 %, fast_cold | trim, extracted core |
 | centre at code 0 | at most 4.95 MHz | 4.032 MHz | 4.714 MHz, fast_cold | trim, extracted core |
 | centre at code 63 | at least 5.05 MHz | 6.041 MHz | 5.120 MHz, slow_hot | trim, extracted core |
 | X follower phase margin, whole front end | at least 45 deg | 64.0 deg | 63.2 deg, fast_cold | dvcc, extracted core |
